@@ -23,10 +23,17 @@ XBANK bd bref boff 0 kenrail_bank
 VBOFF boff 0 PWL(0 {vdd} 1u {vdd} 1.001u 0 40u 0)
 IREF 0 bref PWL(0 0 1u 0 1.001u {iload/10} 40u {iload/10})
 
+* bias monitor: one NB unit on the core's NB line, its drain on a source of its own so that it
+* adds nothing to I(VIN). Probes of the core's own devices would not survive extraction.
+VMON dmon 0 {vdd}
+XMON dmon xdut.xloop.nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+.option method=gear
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vload) @m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[id]
-tran 2n 40u 0 10n
+save v(vout) i(vvin) i(vload) i(vmon)
+tran 1n 40u 0 1n
 let ignd = -i(vvin) - i(vload)
 meas tran ignd_avg avg ignd from=35u to=40u
 meas tran iload_avg avg i(vload) from=35u to=40u
@@ -39,14 +46,13 @@ if (vout_avg < 1.1) | (vout_avg > 1.3)
   echo "ERROR: VOUT does not regulate over the averaging window ($&vout_avg V)"
 end
 
-* bias current per PB unit, from the stage-1 tail (10 units; design 1 uA a unit), as in the loop
-* bench. The tail is a direct PB mirror, so it reads the bias as the core receives it.
-let itail = abs(@m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[id])
-meas tran itail_avg avg itail from=35u to=40u
-let ibias_ua = itail_avg*1e6/10
+* read the bias monitor over the same window (design 1 uA)
+let imon = -i(vmon)
+meas tran imon_avg avg imon from=35u to=40u
+let ibias_ua = imon_avg*1e6
 echo "ibias_ua = $&ibias_ua"
 if ibias_ua < 0.5
-  echo "ERROR: bias current $&ibias_ua uA a unit is below half its design value (1 uA): dead bias"
+  echo "ERROR: bias monitor $&ibias_ua uA, below half its design value (1 uA): dead bias"
 end
 .endc
 .end

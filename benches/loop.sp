@@ -28,17 +28,24 @@ VLOAD vout bd 0
 XBANK bd bref 0 0 kenrail_bank
 IREF 0 bref PULSE({iload/10} {iload/10*1.1} 5u 10n 10n 40u 100u)
 
+* bias monitor: one NB unit on the loop's NB line, its drain on a source of its own so that it
+* adds nothing to I(VIN). Probes of the core's own devices would not survive extraction.
+VMON dmon 0 {vdd}
+XMON dmon xdut.nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(fbd) v(fbg) i(vi) i(vload) @m.xdut.xea.xmt.msky130_fd_pr__pfet_01v8[id]
+save v(vout) v(fbd) v(fbg) i(vi) i(vload) i(vmon)
 op
-* bias current per PB unit, from the stage-1 tail (10 units; design 1 uA a unit)
-let ibias_ua = abs(@m.xdut.xea.xmt.msky130_fd_pr__pfet_01v8[id])*1e6/10
+* read the bias monitor (design 1 uA)
+let ibias_ua = -i(vmon)*1e6
 echo "ibias_ua = $&ibias_ua"
 if ibias_ua < 0.5
-  echo "ERROR: bias current $&ibias_ua uA a unit is below half its design value (1 uA): dead bias"
+  echo "ERROR: bias monitor $&ibias_ua uA, below half its design value (1 uA): dead bias"
 end
 let vout_op = v(vout)
 echo "note: VOUT at the operating point $&vout_op V"
@@ -56,7 +63,7 @@ let vfbg = v(fbg)
 let ivi = i(vi)
 wrdata loop2.dat vfbd vfbg ivi
 
-tran 2n 16u
+tran 1n 16u 0 1n
 let vout = v(vout)
 wrdata ring.dat vout
 .endc

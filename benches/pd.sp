@@ -20,10 +20,11 @@ XBANK bd bref boff 0 kenrail_bank
 VBOFF boff 0 {vdd}
 IREF 0 bref 0
 
+.option method=gear
 .control
 set num_threads=1
 save v(vout) i(vvin)
-tran 5n 50u 0 20n
+tran 1n 50u 0 1n
 let ivin = -i(vvin)
 meas tran ipd_avg avg ivin from=40u to=50u
 meas tran vout_pd find v(vout) at=50u

@@ -20,20 +20,25 @@ VLOAD vout bd 0
 XBANK bd bref 0 0 kenrail_bank
 IREF 0 bref {iload/10}
 
+* bias monitor: one NB unit on the core's NB line, its drain on a source of its own so that it
+* adds nothing to I(VIN). Probes of the core's own devices would not survive extraction.
+VMON dmon 0 {vdd}
+XMON dmon xdut.xloop.nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
-save v(vout) v(vin) i(vload)
+save v(vout) v(vin) i(vload) i(vmon)
 op
 let vout_op = v(vout)
 let il_ma = i(vload)*1e3
 echo "note: VOUT $&vout_op V at a load of $&il_ma mA"
 
-* bias current per PB unit, from the stage-1 tail (10 units; design 1 uA a unit), as in the loop
-* bench. The tail is a direct PB mirror, so it reads the bias as the core receives it.
-let ibias_ua = abs(@m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[id])*1e6/10
+* read the bias monitor (design 1 uA)
+let ibias_ua = -i(vmon)*1e6
 echo "ibias_ua = $&ibias_ua"
 if ibias_ua < 0.5
-  echo "ERROR: bias current $&ibias_ua uA a unit is below half its design value (1 uA): dead bias"
+  echo "ERROR: bias monitor $&ibias_ua uA, below half its design value (1 uA): dead bias"
 end
 
 ac dec 20 1e3 1e8

@@ -1,13 +1,13 @@
 * kenrail wake: the frame sequence, wake from full decay and re-wake, bank at {iload}
 * Everything starts from the power-down state (EN low, bank off, VOUT empty: the operating point
-* with EN low). Times (kept equal in benches/wake_post.py):
+* with EN low). Times (the post script benches/wake_post.py uses the same):
 *    1 us  EN rises (1 ns edge); the bank's reference steps to iload/10 at the same edge
 *   11 us  end of the first hold; the bank goes to 5 mA in 1 us (a 5 mA frame)
 *   16 us  EN falls (1 ns edge) and the bank's reference drops to zero: VOUT decays through the
 *          divider alone for 10 us
 *   26 us  EN rises again, the bank back at iload/10 from the same edge
 *   36 us  end of the second hold
-* wake.dat holds VOUT; the post script times each wake into the 12 mV band of its final value.
+* wake.dat holds VOUT and the inner nodes (for plots); the post script judges each wake on VOUT.
 * A wake that never reaches regulation would settle "at once" onto a dead output, so the deck
 * voids the run unless VOUT ends each hold between 1.1 V and 1.3 V with the bias running.
 .include $ROOT/spice/kenrail.spice
@@ -31,10 +31,18 @@ VBOFF boff 0 PWL(0 {vdd} 1u {vdd} 1.001u 0 16u 0 16.001u {vdd} 26u {vdd} 26.001u
 IREF 0 bref PWL(0 0 1u 0 1.001u {iload/10} 11u {iload/10} 12u 500u 16u 500u 16.001u 0
 + 26u 0 26.001u {iload/10} 36u {iload/10})
 
+* bias monitor: one NB unit on the core's NB line, its drain on a source of its own so that it
+* adds nothing to I(VIN). Probes of the core's own devices would not survive extraction.
+VMON dmon 0 {vdd}
+XMON dmon xdut.xloop.nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+.option method=gear
 .control
 set num_threads=1
-save v(vout) @m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[id]
-tran 2n 36u 0 5n
+save v(vout) i(vmon) v(xdut.xloop.ng) v(xdut.xloop.n1) v(xdut.xloop.n1m) v(xdut.xloop.xcbuf.si)
++ v(xdut.xloop.xcbuf.so) v(xdut.xloop.pb) v(xdut.xloop.nb)
+tran 1n 36u 0 1n
 meas tran vout_end1 avg v(vout) from=10.8u to=11u
 meas tran vout_off find v(vout) at=26u
 meas tran vout_end2 avg v(vout) from=35.8u to=36u
@@ -42,17 +50,19 @@ echo "note: VOUT $&vout_end1 V before the 5 mA frame, $&vout_off V at the re-wak
 if (vout_end1 < 1.1) | (vout_end1 > 1.3) | (vout_end2 < 1.1) | (vout_end2 > 1.3)
   echo "ERROR: VOUT does not regulate at the end of a hold ($&vout_end1 V, $&vout_end2 V)"
 end
-* bias current per PB unit, from the stage-1 tail (10 units; design 1 uA a unit), as in the loop
-* bench. The tail is a direct PB mirror, so it reads the bias as the core receives it.
-let itail = abs(@m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[id])
-meas tran itail_avg avg itail from=10.8u to=11u
-let ibias_ua = itail_avg*1e6/10
+
+* read the bias monitor before the 5 mA frame (design 1 uA)
+let imon = -i(vmon)
+meas tran imon_avg avg imon from=10.8u to=11u
+let ibias_ua = imon_avg*1e6
 echo "ibias_ua = $&ibias_ua"
 if ibias_ua < 0.5
-  echo "ERROR: bias current $&ibias_ua uA a unit is below half its design value (1 uA): dead bias"
+  echo "ERROR: bias monitor $&ibias_ua uA, below half its design value (1 uA): dead bias"
 end
+
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(vout)
+wrdata wake.dat v(vout) v(xdut.xloop.ng) v(xdut.xloop.n1) v(xdut.xloop.n1m) v(xdut.xloop.xcbuf.si)
++ v(xdut.xloop.xcbuf.so) v(xdut.xloop.pb) v(xdut.xloop.nb)
 .endc
 .end

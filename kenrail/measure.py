@@ -14,9 +14,13 @@ Command line (run from the project root)::
     python3 -m kenrail.measure step FILE --edge T --to T1 --dir down|up --name NAME [--vec V]
                                    [--pre P] [--ring-window W --ring-max-mv R]
     python3 -m kenrail.measure ring FILE --from T0 --to T1 --max-mv R --name NAME [--vec V]
+    python3 -m kenrail.measure ringing FILE --from T0 --to T1 --name NAME [--vec V] [--hold H]
+                                   [--floor F]
+    python3 -m kenrail.measure overshoot FILE --from T0 --to T1 --name NAME [--vec V] [--hold H]
 
 Units: times in seconds and voltages in volts on the command line and in the functions; the
-printed settling time is in microseconds and printed deviations and ringing in millivolts.
+printed settling time is in microseconds and printed deviations, overshoot and ringing in
+millivolts; the ringing command prints NAME_ratio (no unit) and NAME_count.
 Numbers only: numpy.
 """
 
@@ -36,6 +40,8 @@ __all__ = [
     "settling_time",
     "deviation",
     "peak_to_peak",
+    "ringing",
+    "overshoot",
     "main",
 ]
 
@@ -476,6 +482,111 @@ def peak_to_peak(t, v, t0, t1):
     return float(np.max(vw) - np.min(vw))
 
 
+class Ringing:
+    """Result of ringing()."""
+
+    def __init__(self, ratio, count, times, extrema, worst, final):
+        self.ratio = ratio        # largest ratio of successive swings, 0 with fewer than two
+        self.count = count        # number of turning points
+        self.times = times        # their times, s
+        self.extrema = extrema    # their e = v - final, V (alternating signs)
+        self.worst = worst        # k of the swings k and k + 1 that give ratio, None if none
+        self.final = final        # final value, V
+
+    def swings(self):
+        """Peak to peak of each half cycle, |e_k+1 - e_k|, V."""
+        return np.abs(np.diff(self.extrema))
+
+    def __repr__(self):
+        return f"Ringing(ratio={self.ratio!r}, count={self.count!r}, final={self.final!r})"
+
+
+def ringing(t, v, t0, t1, hold=0.2e-6, floor=2e-3):
+    """Ringing of v about its final value over [t0, t1]: the decay of its successive half cycles.
+
+    e = v - final, final = final_value(t, v, t1, hold). e is cut into lobes with a hysteresis of
+    `floor`: a lobe of sign s opens where s * e first exceeds floor, and closes where e passes the
+    floor of the opposite sign (or at t1), so that noise and wiggles inside the band +/- floor
+    around final, or within one side of it, open no lobe. A lobe's extremum is its sample of largest
+    |e|. It is a turning point of the response when e moves by more than floor towards it before
+    it and away from it after it, both within the window. Only the first and the last lobe can
+    fail that test: the first when it is where v starts (a slewing approach, or an offset before a
+    load edge, with its largest |e| at t0), the last when v is still on its way at t1.
+
+    With e_k the turning points (alternating signs) and s_k = |e_k+1 - e_k| the swing of each half
+    cycle:
+
+        ratio = max over k of s_k+1 / s_k, 0 with fewer than two swings (three turning points)
+        count = number of turning points
+
+    Swings, not |e_k|, so that a ring riding on a slower tail (an offset from final that is
+    nearly constant over a cycle) gives the decay of the ring and not a false growth. A monotone
+    approach gives count 0 and ratio 0, a lone overshoot count 1. A second-order step
+    response with damping zeta has extrema e_k = A (-r)^k at multiples of pi / omega_d, so its
+    swings decay by r = exp(-pi zeta / sqrt(1 - zeta^2)), the ratio; a lasting oscillation gives
+    about 1 and a growing one more than 1. An oscillation that stays within +/- floor of final is
+    not seen, nor ringing that never crosses final on a slow tail: that ringing dies out with the
+    tail or, lasting, moves final onto its own mean.
+    """
+    t, v = _check_signal(t, v)
+    if not t1 > t0:
+        raise MeasureError("--to must be later than --from")
+    if not hold > 0 or hold > t1 - t0:
+        raise MeasureError("the hold window must be positive and fit inside [from, to]")
+    if not floor > 0:
+        raise MeasureError("the floor must be positive")
+    final = final_value(t, v, t1, hold)
+    tw, vw = _window(t, v, t0, t1, "ringing window")
+    e = vw - final
+
+    # Cut into lobes
+    peaks = []
+    sign = 0
+    for k, x in enumerate(e):
+        if (sign >= 0 and x < -floor) or (sign <= 0 and x > floor):
+            sign = 1 if x > 0 else -1
+            peaks.append(k)
+        elif sign and sign * x > sign * e[peaks[-1]]:
+            peaks[-1] = k
+
+    # Keep the turning points
+    low_before = np.minimum.accumulate(e)
+    high_before = np.maximum.accumulate(e)
+    low_after = np.minimum.accumulate(e[::-1])[::-1]
+    high_after = np.maximum.accumulate(e[::-1])[::-1]
+    turning = []
+    for k in peaks:
+        if e[k] > 0:
+            moved = min(e[k] - low_before[k], e[k] - low_after[k])
+        else:
+            moved = min(high_before[k] - e[k], high_after[k] - e[k])
+        if moved > floor:
+            turning.append(k)
+
+    result = Ringing(0.0, len(turning), tw[turning], e[turning], None, final)
+    swings = result.swings()
+    if len(swings) >= 2:
+        ratios = swings[1:] / swings[:-1]
+        result.worst = int(np.argmax(ratios))
+        result.ratio = float(ratios[result.worst])
+    return result
+
+
+def overshoot(t, v, t0, t1, hold=0.2e-6):
+    """Overshoot of v over its final value in [t0, t1], in volts: max(0, max v - final).
+
+    final = final_value(t, v, t1, hold). Extremes include the window's interpolated end points.
+    """
+    t, v = _check_signal(t, v)
+    if not t1 > t0:
+        raise MeasureError("--to must be later than --from")
+    if not hold > 0 or hold > t1 - t0:
+        raise MeasureError("the hold window must be positive and fit inside [from, to]")
+    final = final_value(t, v, t1, hold)
+    tw, vw = _window(t, v, t0, t1, "overshoot window")
+    return max(0.0, float(np.max(vw) - final))
+
+
 # ---------------------------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------------------------
@@ -591,6 +702,25 @@ def _cmd_ring(args):
     return lines, failure
 
 
+def _cmd_ringing(args):
+    t, v = _read_transient(args.file, args.vec)
+    res = ringing(t, v, args.t0, args.t1, hold=args.hold, floor=args.floor)
+    lines = [f"{args.name}_ratio = {_fig(res.ratio)}", f"{args.name}_count = {res.count}"]
+    if res.worst is not None:
+        k = res.worst
+        swings = res.swings() * 1e3
+        lines.append(f"note: {args.name}: largest ratio from a swing of {_fig(swings[k])} mV at "
+                     f"{_fig(res.times[k + 1] * 1e6)} us to {_fig(swings[k + 1])} mV at "
+                     f"{_fig(res.times[k + 2] * 1e6)} us")
+    return lines, None
+
+
+def _cmd_overshoot(args):
+    t, v = _read_transient(args.file, args.vec)
+    peak = overshoot(t, v, args.t0, args.t1, hold=args.hold)
+    return [f"{args.name} = {_fig(peak * 1e3)}"], None
+
+
 def _parser():
     parser = _Parser(prog="python3 -m kenrail.measure",
                      description="kenrail measurements on ngspice wrdata files")
@@ -636,6 +766,25 @@ def _parser():
     p.add_argument("--name", required=True)
     p.add_argument("--vec")
     p.set_defaults(func=_cmd_ring)
+
+    p = sub.add_parser("ringing", help="decay of the swings about the final value")
+    p.add_argument("file")
+    p.add_argument("--from", dest="t0", type=_number, required=True)
+    p.add_argument("--to", dest="t1", type=_number, required=True)
+    p.add_argument("--name", required=True)
+    p.add_argument("--vec")
+    p.add_argument("--hold", type=_number, default=0.2e-6)
+    p.add_argument("--floor", type=_number, default=2e-3)
+    p.set_defaults(func=_cmd_ringing)
+
+    p = sub.add_parser("overshoot", help="peak over the final value in mV")
+    p.add_argument("file")
+    p.add_argument("--from", dest="t0", type=_number, required=True)
+    p.add_argument("--to", dest="t1", type=_number, required=True)
+    p.add_argument("--name", required=True)
+    p.add_argument("--vec")
+    p.add_argument("--hold", type=_number, default=0.2e-6)
+    p.set_defaults(func=_cmd_overshoot)
     return parser
 
 

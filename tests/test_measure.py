@@ -595,6 +595,169 @@ def test_ring_command(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------
+# ringing after an edge, and the wake's overshoot
+# ---------------------------------------------------------------------------------------------
+
+RING_MAX = 0.5
+
+
+def second_order(zeta, f_ring=20e6, v1=1.2, t0=1e-6, t_end=4e-6, dt=0.5e-9):
+    """Step response of a second-order loop from 0 to v1 at t0, ringing at f_ring."""
+    wd = 2 * np.pi * f_ring
+    sigma = zeta * wd / math.sqrt(1 - zeta ** 2)
+    t = np.round(np.arange(0, t_end + dt / 2, dt), 15)
+    x = np.clip(t - t0, 0, None)
+    shape = np.cos(wd * x) + sigma / wd * np.sin(wd * x)
+    return t, np.where(t < t0, 0.0, v1 * (1 - np.exp(-sigma * x) * shape))
+
+
+def test_ringing_second_order_closed_form(tmp_path):
+    # Extrema at k pi / omega_d, e_k = -v1 (-r)^k with r = exp(-pi zeta / sqrt(1 - zeta^2)), so
+    # the swings decay by r too. The start at -v1 is where v begins, not a turning point; above
+    # the 2 mV floor k = 1 to 6 remain (v1 r^6 = 3.2 mV, v1 r^7 = 1.2 mV).
+    zeta = 0.3
+    r = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    t, v = second_order(zeta)
+    res = ms.ringing(t, v, 1e-6, 4e-6)
+    assert res.ratio == pytest.approx(r, rel=1e-6)
+    assert res.count == 6
+    np.testing.assert_allclose(res.extrema, -1.2 * (-r) ** np.arange(1, 7), rtol=1e-6)
+    np.testing.assert_allclose(res.times, 1e-6 + np.arange(1, 7) * 25e-9, atol=1e-12)
+    assert ms.overshoot(t, v, 1e-6, 4e-6) == pytest.approx(1.2 * r, rel=1e-9)
+
+    path = write_wrdata(tmp_path / "wake.dat", "time", t, {"v(vout)": v})
+    proc = run_cli("ringing", path, "--from", 1e-6, "--to", 4e-6, "--name", "ring")
+    assert proc.returncode == 0, proc.stderr
+    assert figures(proc.stdout) == {"ring_ratio": pytest.approx(r, rel=1e-5), "ring_count": 6}
+    assert proc.stdout.splitlines()[2].startswith("note: ring: largest ratio from a swing of ")
+    proc = run_cli("overshoot", path, "--from", 1e-6, "--to", 4e-6, "--name", "overshoot_mv")
+    assert figures(proc.stdout) == {"overshoot_mv": pytest.approx(1200 * r, rel=1e-5)}
+    # a coarser floor drops the small extrema, not the ratio
+    proc = run_cli("ringing", path, "--from", 1e-6, "--to", 4e-6, "--name", "ring",
+                   "--floor", 0.05)
+    assert figures(proc.stdout) == {"ring_ratio": pytest.approx(r, rel=1e-5), "ring_count": 3}
+
+
+@pytest.mark.parametrize("zeta", [0.1, 0.2, 0.5])
+def test_ringing_ratio_follows_damping(zeta):
+    r = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    t, v = second_order(zeta, t_end=8e-6)
+    res = ms.ringing(t, v, 1e-6, 8e-6)
+    assert res.ratio == pytest.approx(r, rel=1e-4)
+    assert (res.ratio < RING_MAX) == (zeta > 0.22)
+
+
+def test_ringing_on_a_slow_tail_is_not_growth():
+    # A 20 MHz ring decaying by 0.45 a half cycle on a -5 mV tail: its extrema about final,
+    # -23.4, +3.6 and -8.4 mV, would read as a growth of 2.3; the swings keep 0.45.
+    t = np.round(np.arange(0, 8e-6 + 1e-13, 0.5e-9), 15)
+    x = np.clip(t - 1e-6, 0, None)
+    ring = 0.04 * np.exp(2 * 20e6 * math.log(0.45) * x) * np.cos(2 * np.pi * 20e6 * x)
+    v = 1.2 + np.where(t < 1e-6, 0.0, -0.005 * np.exp(-x / 2e-6) + ring)
+    res = ms.ringing(t, v, 1e-6, 8e-6)
+    assert res.count == 3
+    extrema = np.abs(res.extrema)
+    assert extrema[2] / extrema[1] > 2
+    assert res.ratio == pytest.approx(0.45, abs=0.01)
+
+
+def burst(growth, t_end=6e-6):
+    """VOUT back at 1.2 V by 1.3 us, then a 25 MHz burst from 5 mV whose extrema grow by
+    `growth` each half period, cut off at 2 us (where its amplitude turns into a fast decay)."""
+    t = np.round(np.arange(0, t_end + 1e-13, 0.5e-9), 15)
+    f = 25e6
+    a = 2 * f * math.log(growth)                  # a half period of 20 ns multiplies by growth
+    x = t - 1.3e-6
+    env = np.where(x < 0.7e-6, 5e-3 * np.exp(a * x), 5e-3 * np.exp(a * 0.7e-6 - 2e7 * (x - 0.7e-6)))
+    ring = np.where(x > 0, env * np.sin(2 * np.pi * f * x), 0.0)
+    ramp = np.interp(t, [0, 1e-6, 1.3e-6], [0.0, 0.0, 1.2])
+    return t, ramp + ring
+
+
+def test_ringing_growing_burst_fails_its_limit(tmp_path):
+    t, v = burst(1.1)
+    # the burst ends in time: the settling row alone would pass it
+    assert ms.settling_time(t, v, 1e-6, 6e-6, band=0.012).time_s < 1.5e-6
+    path = write_wrdata(tmp_path / "burst.dat", "time", t, {"v(vout)": v})
+    proc = run_cli("ringing", path, "--from", 1e-6, "--to", 6e-6, "--name", "ring")
+    assert proc.returncode == 0, proc.stderr
+    fig = figures(proc.stdout)
+    assert fig["ring_ratio"] == pytest.approx(1.1, abs=0.01)
+    assert fig["ring_ratio"] > RING_MAX
+    assert fig["ring_count"] > 40
+
+
+def test_ringing_clean_exponential_is_zero(tmp_path):
+    for v0 in (0.0, 1.5):
+        t, v = exponential(v0=v0)
+        res = ms.ringing(t, v, 0.5e-6, 4e-6)
+        assert (res.ratio, res.count) == (0.0, 0)
+        assert ms.overshoot(t, v, 0.5e-6, 4e-6) == pytest.approx(0.3 if v0 else 0.0, abs=1e-12)
+    # an offset left before a load edge, then a monotone dip and recovery: one turning point
+    t = np.round(np.arange(0, 6e-6 + 1e-13, 1e-9), 15)
+    v = 1.2 + np.interp(t, [0, 2e-6, 3e-6, 5e-6], [5e-3, 5e-3, -70e-3, 0.0])
+    v[t < 2e-6] += 1e-5 * np.sin(2 * np.pi * 50e6 * t[t < 2e-6])   # numerical noise
+    path = write_wrdata(tmp_path / "dip.dat", "time", t, {"v(vout)": v})
+    proc = run_cli("ringing", path, "--from", 0, "--to", 6e-6, "--name", "ring")
+    assert figures(proc.stdout) == {"ring_ratio": 0.0, "ring_count": 1}
+
+
+def test_ringing_noise_below_floor_is_no_ringing():
+    t = np.round(np.arange(0, 4e-6 + 1e-13, 1e-9), 15)
+    v = 1.2 + 1.5e-3 * np.sin(2 * np.pi * 23e6 * t) + 0.4e-3 * np.cos(2 * np.pi * 170e6 * t)
+    res = ms.ringing(t, v, 0.0, 4e-6)
+    assert (res.ratio, res.count) == (0.0, 0)
+
+
+def test_ringing_lasting_oscillation_is_about_one():
+    t = np.round(np.arange(0, 4e-6 + 1e-13, 0.5e-9), 15)
+    v = 1.2 + 0.02 * np.sin(2 * np.pi * 20e6 * t)
+    res = ms.ringing(t, v, 0.5e-6, 4e-6)
+    assert res.ratio == pytest.approx(1.0, abs=1e-3)
+    assert res.count == 140                         # 70 periods, two extrema each
+    # a hold of 4.5 periods moves final off the centre, not the swings
+    res = ms.ringing(t, v, 0.5e-6, 4e-6, hold=0.225e-6)
+    assert abs(res.final - 1.2) > 1e-3
+    assert res.ratio == pytest.approx(1.0, abs=1e-3)
+
+
+def zigzag(extrema):
+    """From 0.3 V off final, on the side opposite the first extremum, through the extrema, 50 ns
+    apart, to 1.2 V."""
+    knots_v = 1.2 + np.array([-math.copysign(0.3, extrema[0]), *extrema, 0.0, 0.0])
+    knots_t = np.arange(len(knots_v)) * 50e-9
+    knots_t[-1] = 2e-6
+    t = np.round(np.arange(0, 2e-6 + 1e-13, 1e-9), 15)
+    return t, np.interp(t, knots_t, knots_v)
+
+
+@pytest.mark.parametrize("extrema", [(0.1, -0.05, 0.01, -0.008), (0.1, -0.02, 0.016, -0.008),
+                                     (-0.05, 0.04, -0.012, 0.006), (-0.05, 0.01, -0.02, 0.004)])
+def test_ringing_worst_pair_in_either_order(extrema):
+    t, v = zigzag(extrema)
+    swings = np.abs(np.diff(extrema))
+    ratios = list(swings[1:] / swings[:-1])
+    assert ratios[0] != pytest.approx(ratios[1])
+    res = ms.ringing(t, v, 0.0, 2e-6)
+    assert res.count == 4
+    assert res.ratio == pytest.approx(max(ratios), rel=1e-9)
+    assert res.worst == ratios.index(max(ratios))
+    start = -math.copysign(0.3, extrema[0])
+    assert ms.overshoot(t, v, 0.0, 2e-6) == pytest.approx(max(start, *extrema), abs=1e-12)
+
+
+def test_ringing_bad_options(tmp_path):
+    t, v = second_order(0.3)
+    path = write_wrdata(tmp_path / "w.dat", "time", t, {"v(vout)": v})
+    for extra in (["--floor", 0], ["--floor", -1e-3], ["--hold", 4e-6]):
+        assert_error(run_cli("ringing", path, "--from", 1e-6, "--to", 4e-6, "--name", "r", *extra))
+    assert_error(run_cli("ringing", path, "--from", 1e-6, "--to", 5e-6, "--name", "r"))
+    assert_error(run_cli("overshoot", path, "--from", 3e-6, "--to", 1e-6, "--name", "o"))
+    assert_error(run_cli("ringing", path, "--from", 1e-6, "--to", 4e-6, "--name", "r",
+                         "--floor", "2mV"))
+
+
+# ---------------------------------------------------------------------------------------------
 # broken inputs
 # ---------------------------------------------------------------------------------------------
 
@@ -615,6 +778,22 @@ def test_settle_broken_file(case, message):
     line = assert_error(run_cli("settle", CASES / case, *SETTLE))
     assert message in line
     assert line.count("\n") == 0
+
+
+@pytest.mark.parametrize("command", ["ringing", "overshoot"])
+@pytest.mark.parametrize("case,message", [
+    ("no_such_file.dat", "no such file"),
+    ("tran_garbled.dat", "is not a number"),
+    ("tran_short_row.dat", "fields"),
+    ("tran_nan.dat", "non-finite"),
+    ("tran_header_only.dat", "no data rows"),
+])
+def test_ringing_broken_file(command, case, message):
+    proc = run_cli(command, CASES / case, "--from", 0, "--to", 2e-6, "--name", "ring",
+                   "--hold", 1e-6)
+    line = assert_error(proc)
+    assert message in line
+    assert figures(proc.stdout) == {}
 
 
 def test_settle_missing_column():
