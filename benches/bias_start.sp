@@ -1,48 +1,68 @@
-* kenrail bias_start: start-up of kenrail_bias from zero current, with kenrail_pd and the core's loads
-* Two copies of the pair, each with its own supply and enable, run in one transient:
-*   case 1 (xpd1, xb1): VIN at {vdd}; EN low, then a {ven} edge at 1 us (1 ns). The run starts from the
-*           power-down operating point (PB at VIN, NB at VSS, no bias current); timed from the edge.
-*   case 2 (xpd2, xb2): EN high ({ven}) throughout; VIN ramps from 0 to {vdd} in 100 us, started so
-*           that it crosses 1.62 V at 101 us (at vdd = 1.62 the ramp ends there); timed from 101 us
-*           to 123 us, 4 us after the latest end of the ramp (119 us at 1.98 V).
-* Each case writes its bias current (the NB diode's upper half, xmn1a) with wrdata; the post script
-* times it into the 5% band of its final value (the mean over the last 0.2 us of the window):
-*   python3 -m kenrail.measure settle $SIGNOFF_DIR/bias_en.dat --from 1e-6 --to 4e-6 --band-pct 5 --name t_start_us
-*   python3 -m kenrail.measure settle $SIGNOFF_DIR/bias_ramp.dat --from 101e-6 --to 123e-6 --band-pct 5 --name t_start_us
-* The deck prints, for each case, ibias_ua (that current, final), ibias_ratio (over its design value
-* 2.37 uA, a PB or NB unit of 1.0 uA at tt) and startup_pct (every start-up path's current once
-* running, as a percent of the bias current), and voids the run if the bias is below half its design.
+* kenrail bias_start: start-up of kenrail_bias with kenrail_pd and the core's loads
+
+* The bias current and the start-up share are read on bench devices, not inside the cell, so that the
+* deck runs unchanged on the extracted layout. Each copy of kenrail_bias draws its supply through its
+* own 0 V source, and two bench replicas of its PB branches (the MP3 and MP4 stacks, drains held at
+* PB and NB) carry the core's own current. The start-up share is the supply current left over.
 
 .param t162 = {101u - 100u*1.62/vdd}
+.option method=gear
 
-* ---- case 1: VIN from {vdd} through 1 ohm, EN a {ven} edge through 1 kohm
+* case 1: EN edge at 1 us from power-down, then EN low pulses of 2 ns to 10 us
 VVIN1 vsup1 0 {vdd}
 RVIN1 vsup1 vin1 1
-VEN1 ens1 0 PWL(0 0 1u 0 1.001u {ven} 124u {ven})
+VEN1 ens1 0 PWL(0 0 1u 0 1.001u {ven}
++ 4u {ven} 4.001u 0 4.002u 0 4.003u {ven}
++ 7u {ven} 7.001u 0 7.005u 0 7.006u {ven}
++ 10u {ven} 10.001u 0 10.01u 0 10.011u {ven}
++ 13u {ven} 13.001u 0 13.015u 0 13.016u {ven}
++ 16u {ven} 16.001u 0 16.02u 0 16.021u {ven}
++ 19u {ven} 19.001u 0 19.05u 0 19.051u {ven}
++ 22u {ven} 22.001u 0 22.1u 0 22.101u {ven}
++ 25u {ven} 25.001u 0 26u 0 26.001u {ven}
++ 29u {ven} 29.001u 0 39u 0 39.001u {ven} 124u {ven})
 REN1 ens1 en1 1k
 xpd1 vin1 0 en1 eni1 enbi1 ng1 pb1 nb1 kenrail_pd
-xb1 vin1 0 enbi1 pb1 nb1 kenrail_bias
+VIB1 vin1 vb1 0
+xb1 vb1 0 enbi1 pb1 nb1 kenrail_bias
 
-* ---- case 2: VIN ramps 0 to {vdd} in 100 us through 1 ohm, EN at {ven} through 1 kohm
+* case 2: EN high, VIN ramps 0 to {vdd} in 100 us, crossing 1.62 V at 101 us
 VVIN2 vsup2 0 PWL(0 0 {t162} 0 {t162 + 100u} {vdd} 124u {vdd})
 RVIN2 vsup2 vin2 1
 VEN2 ens2 0 {ven}
 REN2 ens2 en2 1k
 xpd2 vin2 0 en2 eni2 enbi2 ng2 pb2 nb2 kenrail_pd
-xb2 vin2 0 enbi2 pb2 nb2 kenrail_bias
+VIB2 vin2 vb2 0
+xb2 vb2 0 enbi2 pb2 nb2 kenrail_bias
 
-* ---- loads, the same for each case: what the core hangs on the lines and on the pd outputs.
-* PB: pfet_01v8 gates of 130 um at L = 2 (65 PB units), drains held at VIN/2 (saturated at every corner)
-* NB: nfet_01v8 gates of 90 um at L = 2 (90 NB units), drains held at VIN/2
-* EN_I, ENB_I: about 0.5 pF of core gates each; NG: the pass gate, about 3 pF (estimates)
-XLP1 dp1 pb1 vin1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=65 m=65
+* branch replicas, 20 PB units of gate on PB
+XR3A1 r3m1 pb1 vin1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+XR3B1 r3d1 pb1 r3m1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+VR31 r3d1 r3h1 0
+ER31 r3h1 0 pb1 0 1
+XR4A1 r4m1 pb1 vin1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+XR4B1 r4d1 pb1 r4m1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+VR41 r4d1 r4h1 0
+ER41 r4h1 0 nb1 0 1
+XR3A2 r3m2 pb2 vin2 vin2 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+XR3B2 r3d2 pb2 r3m2 vin2 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+VR32 r3d2 r3h2 0
+ER32 r3h2 0 pb2 0 1
+XR4A2 r4m2 pb2 vin2 vin2 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+XR4B2 r4d2 pb2 r4m2 vin2 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
+VR42 r4d2 r4h2 0
+ER42 r4h2 0 nb2 0 1
+
+* core loads: 65 PB units in all with the replicas, 90 NB units, drains at VIN/2
+* EN_I and ENB_I carry about 0.5 pF of core gates each, NG the 3 pF pass gate (estimates)
+XLP1 dp1 pb1 vin1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=45 m=45
 XLN1 dn1 nb1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=90 m=90
 EDP1 dp1 0 vin1 0 0.5
 EDN1 dn1 0 vin1 0 0.5
 CEN1 eni1 0 0.5p
 CENB1 enbi1 0 0.5p
 CNG1 ng1 0 3p
-XLP2 dp2 pb2 vin2 vin2 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=65 m=65
+XLP2 dp2 pb2 vin2 vin2 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=45 m=45
 XLN2 dn2 nb2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=90 m=90
 EDP2 dp2 0 vin2 0 0.5
 EDN2 dn2 0 vin2 0 0.5
@@ -50,34 +70,26 @@ CEN2 eni2 0 0.5p
 CENB2 enbi2 0 0.5p
 CNG2 ng2 0 3p
 
-* the bias current (MN1A) and the start-up paths: NB injector MJ, PB pull-down MI2, the replica
-* comparator's supply MSS, the re-arm path MSQ and the PB servo's pull-up MYP
-.save @m.xb1.xmn1a.msky130_fd_pr__nfet_01v8[id] @m.xb2.xmn1a.msky130_fd_pr__nfet_01v8[id]
-.save @m.xb1.xmj.msky130_fd_pr__pfet_01v8[id] @m.xb1.xmi2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xb1.xmss.msky130_fd_pr__pfet_01v8[id] @m.xb1.xmsq.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xb1.xmyp.msky130_fd_pr__pfet_01v8[id]
-.save @m.xb2.xmj.msky130_fd_pr__pfet_01v8[id] @m.xb2.xmi2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xb2.xmss.msky130_fd_pr__pfet_01v8[id] @m.xb2.xmsq.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xb2.xmyp.msky130_fd_pr__pfet_01v8[id]
+.save i(VIB1) i(VR31) i(VR41) i(VIB2) i(VR32) i(VR42) v(en1)
 
 .control
 set num_threads=1
-tran 1n 123u 0 5n
-let ib1 = @m.xb1.xmn1a.msky130_fd_pr__nfet_01v8[id]
-let ib2 = @m.xb2.xmn1a.msky130_fd_pr__nfet_01v8[id]
-let isu1 = abs(@m.xb1.xmj.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb1.xmi2.msky130_fd_pr__nfet_01v8[id])
-let isu1 = isu1 + abs(@m.xb1.xmss.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb1.xmsq.msky130_fd_pr__nfet_01v8_lvt[id])
-let isu1 = isu1 + abs(@m.xb1.xmyp.msky130_fd_pr__pfet_01v8[id])
-let isu2 = abs(@m.xb2.xmj.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb2.xmi2.msky130_fd_pr__nfet_01v8[id])
-let isu2 = isu2 + abs(@m.xb2.xmss.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb2.xmsq.msky130_fd_pr__nfet_01v8_lvt[id])
-let isu2 = isu2 + abs(@m.xb2.xmyp.msky130_fd_pr__pfet_01v8[id])
+tran 0.5n 123u 0 1n
+
+* bias current and start-up share
+let ib1 = i(VR31)
+let ib2 = i(VR32)
+let isu1 = i(VIB1) - i(VR31) - i(VR41)
+let isu2 = i(VIB2) - i(VR32) - i(VR42)
 meas tran ibf1 avg ib1 from=3.8u to=4u
 meas tran isuf1 avg isu1 from=3.8u to=4u
 meas tran ibf2 avg ib2 from=122.8u to=123u
 meas tran isuf2 avg isu2 from=122.8u to=123u
+
+* report each case, void a dead bias
 let ibias_ua = ibf1*1e6
 let ibias_ratio = ibf1/2.37e-6
-let startup_pct = 100*isuf1/ibf1
+let startup_pct = 100*abs(isuf1)/ibf1
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_ratio = $&ibias_ratio"
 echo "startup_pct = $&startup_pct"
@@ -86,13 +98,50 @@ if ibias_ratio < 0.5
 end
 let ibias_ua = ibf2*1e6
 let ibias_ratio = ibf2/2.37e-6
-let startup_pct = 100*isuf2/ibf2
+let startup_pct = 100*abs(isuf2)/ibf2
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_ratio = $&ibias_ratio"
 echo "startup_pct = $&startup_pct"
 if ibias_ratio < 0.5
   echo "ERROR: bias current $&ibias_ua uA after the VIN ramp, below half its design value 2.37 uA: dead bias"
 end
+
+* time each restart after an EN low pulse into 5% of the running current (t_restart_us)
+* A pulse that the Schmitt input ignores never leaves the band and reads 0. A bias left dead reads
+* the whole 3 us window, so it fails the row rather than settling on a dead level.
+let dev1 = abs(ib1 - ibf1) gt 0.05*ibf1
+let wend = vector(9)
+let wend[0] = 4.003u
+let wend[1] = 7.006u
+let wend[2] = 10.011u
+let wend[3] = 13.016u
+let wend[4] = 16.021u
+let wend[5] = 19.051u
+let wend[6] = 22.101u
+let wend[7] = 26.001u
+let wend[8] = 39.001u
+let wnext = vector(9)
+let wnext[0] = 7u
+let wnext[1] = 10u
+let wnext[2] = 13u
+let wnext[3] = 16u
+let wnext[4] = 19u
+let wnext[5] = 22u
+let wnext[6] = 25u
+let wnext[7] = 29u
+let wnext[8] = 42u
+let k = 0
+while k < 9
+  let inside = (time gt wend[k]) * (time lt wnext[k])
+  let tlast = vecmax(dev1*inside*time)
+  let t_restart_us = 0
+  if tlast > 0
+    let t_restart_us = (tlast - wend[k])*1e6
+  end
+  echo "t_restart_us = $&t_restart_us"
+  let k = k + 1
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata bias_en.dat ib1
