@@ -1,5 +1,6 @@
 # kenrail build and test targets.
 # netlist: xschem writes each leaf cell's SPICE subcircuit into build/netlist.
+# layout:  Magic scripts in layout/ write each drawn cell's GDS into build/layout.
 # sim:     the wake-up bench at the typical corner (the main job).
 # test:    pytest on the project's measurements, then signoff on every configuration.
 
@@ -12,7 +13,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 
-.PHONY: netlist sim test pytest signoff clean
+.PHONY: netlist layout sim test pytest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -22,6 +23,18 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "ERROR: xschem wrote no netlist for $<"; exit 1; }
+
+# Old .mag files are removed by each script before it runs.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(wildcard layout/*.tcl)
+
+layout:
+	@mkdir -p build/layout
+	@set -e; for s in $(LAYOUTS); do \
+	  echo "== magic $$s"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$s > build/layout/$$(basename $$s .tcl).log 2>&1; \
+	  test -s build/layout/$$(basename $$s .tcl).gds || { echo "ERROR: $$s wrote no GDS"; exit 1; }; \
+	done
 
 sim: netlist
 	signoff sim signoff/kenrail.toml wake --corner tt

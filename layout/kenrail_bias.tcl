@@ -1,0 +1,224 @@
+# kenrail_bias layout
+
+drc off
+snap internal
+file mkdir build/layout
+cd build/layout
+foreach f [glob -nocomplain *.mag] { file delete $f }
+load kenrail_bias
+
+# Devices, one unit a row entry: name, kind, w, l, drain, gate, source
+# Multiplied devices are repeated as units, so the multiplier's pair (MN1, MN2) can be interleaved.
+set pfets {}
+set nrow1 {}
+set nrow2 {}
+set nrow3 {}
+set res {}
+
+proc units {list name kind w l d g s m} {
+    upvar $list rows
+    for {set i 0} {$i < $m} {incr i} { lappend rows [list ${name}_$i $kind $w $l $d $g $s] }
+}
+
+# PB diode and its copy, then the start-up pfets
+units pfets MP3A p 2 2 M3 PB VIN 5
+units pfets MP3B p 2 2 PB PB M3 5
+units pfets MP4A p 2 2 M4 PB VIN 5
+units pfets MP4B p 2 2 NB PB M4 5
+units pfets MYP p 2 2 Y PB VIN 2
+foreach {n k w l d g s} {
+    MEP p 0.42 0.5 ENL ENB_I VIN   MIP p 0.42 0.5 XB X VIN   MSR pl 0.42 1 X NB A2
+    MSS p 1 0.5 A1 XB VIN          MRP p 2 2 RP RP A1        MRQ p 2 2 X RP A1
+    MJS p 2 0.5 J1 ENB_I VIN       MJ p 0.42 1 NB XB J1      MYH p 0.42 0.5 Y X VIN
+    MYIP p 0.42 0.5 YB Y VIN       MXA p 2 0.5 X ENL VIN
+} { units pfets $n $k $w $l $d $g $s 1 }
+
+# multiplier pair interleaved 1:4 (upper halves in row 1, lower halves in row 2)
+for {set j 0} {$j < 5} {incr j} {
+    foreach pos {0 1 2 3 4} {
+        if {$pos == 2} {
+            lappend nrow1 [list MN1A_$j n 1 2 NB NB N1]
+            lappend nrow2 [list MN1B_$j n 1.08 2 N1 NB VSS]
+        } else {
+            set u [expr {$j * 4 + ($pos > 2 ? $pos - 1 : $pos)}]
+            lappend nrow1 [list MN2A_$u n 1 2 PB NB N2]
+            lappend nrow2 [list MN2B_$u n 1 2 N2 NB RS]
+        }
+    }
+}
+
+# replica comparator and start-up nfets
+units nrow3 MR2A n 1 2 RP NB Q2 8
+units nrow3 MR2B n 1 2 Q2 NB QS 8
+units nrow3 MR1A n 1 2 X NB Q1 2
+units nrow3 MR1B n 1.08 2 Q1 NB VSS 2
+units nrow3 MYN n 1 2 Y NB Y1 2
+foreach {n k w l d g s} {
+    MEN n 2 0.5 ENL ENB_I VSS      MIN n 0.42 0.5 XB X VSS    MSQ nl 0.42 1 VIN PB A2
+    MYS n 1 0.5 Y1 X VSS           MYR n 0.42 0.5 Y ENB_I VSS MYIN n 0.42 0.5 YB Y VSS
+    MI2 n 1 0.5 PB YB I2           MIS2 n 2 0.5 I2 ENL VSS
+} { units nrow3 $n $k $w $l $d $g $s 1 }
+
+# core and replica resistors, one 29.9 um segment each
+foreach {n a b} {R1 R12 RS R2 VSS R12 RR1 Q3 QS RR2 Q4 Q3 RR3 Q5 Q4 RR4 Q6 Q5 RR5 VSS Q6} {
+    lappend res [list $n r 0.69 29.9 $a {} $b]
+}
+
+# Generate one cell for each device size
+proc unitcell {type params} {
+    set p [dict merge [sky130::${type}_defaults] $params]
+    set p [sky130::${type}_check $p]
+    set name ${type}_[magic::get_gencell_hash $p]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        cellname create $name
+        pushstack $name
+        sky130::${type}_draw $p
+        property library sky130
+        property gencell $type
+        property parameters $p
+        popstack
+    }
+    return $name
+}
+
+# Paint a rectangle given in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Place a cell with its centre at x, y (um)
+proc place {cell x y} {
+    box values 0 0 0 0
+    set inst [getcell $cell]
+    select cell $inst
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0 * 0.005}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0 * 0.005}]
+    move e [format %.3fum [expr {$x - $cx}]]
+    move n [format %.3fum [expr {$y - $cy}]]
+    select clear
+    return $inst
+}
+
+# Via from metal1 up to metal2 at x, y
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Via from metal2 up to metal3 at x, y
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Via from metal3 up to metal4 at x, y
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+set pitch 4.6
+set track 1.0
+set nets {}
+set taps {}
+
+# Place a row of units at height y; each pin goes up on metal2 to its net's metal3 track
+proc row {units y} {
+    global pitch track nets taps rowtracks
+    set types {p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8
+               nl sky130_fd_pr__nfet_01v8_lvt r sky130_fd_pr__res_high_po_0p69}
+    set rownets {}
+    foreach u $units {
+        foreach net [lrange $u 4 6] { if {$net ne "" && [lsearch $rownets $net] < 0} { lappend rownets $net } }
+    }
+    set top [expr {$y + 18.0}]
+    if {[lindex $units 0 1] ne "r"} { set top [expr {$y + 2.2}] }
+    set x 0.0
+    set stubs {}
+    foreach u $units {
+        lassign $u name kind w l d g s
+        set type [dict get $types $kind]
+        if {$kind eq "r"} {
+            place [unitcell $type [list l $l]] $x $y
+            lappend stubs [list $x [expr {$y + 15.95}] $d]
+            # bottom end jogs right on metal2 so that it passes the top end
+            via1 $x [expr {$y - 15.95}]
+            rect metal2 $x [expr {$y - 16.02}] [expr {$x + 1.37}] [expr {$y - 15.88}]
+            lappend stubs [list [expr {$x + 1.3}] [expr {$y - 15.95}] $s]
+        } else {
+            place [unitcell $type [list w $w l $l nf 1 botc 0]] $x $y
+            set dx [expr {$l / 2.0 + 0.145}]
+            # narrow devices: the source and drain strips end just under the gate contact
+            set sy $y
+            if {$w < 0.5} { set sy [expr {$y - 0.15}] }
+            lappend stubs [list [expr {$x - $dx}] $sy $s]
+            lappend stubs [list [expr {$x + $dx}] $sy $d]
+            lappend stubs [list $x [expr {$y + $w / 2.0 + 0.305}] $g]
+            # tie the guard ring to a rail source
+            if {($kind in {n nl} && $s eq "VSS") || ($kind in {p pl} && $s eq "VIN")} {
+                rect locali [expr {$x - $dx - 0.8}] [expr {$sy - 0.09}] [expr {$x - $dx}] [expr {$sy + 0.09}]
+            }
+        }
+        set x [expr {$x + $pitch}]
+    }
+    set right $x
+    set k 0
+    foreach net $rownets {
+        set ty [expr {$top + $k * $track}]
+        set known {}
+        if {[dict exists $rowtracks $net]} { set known [dict get $rowtracks $net] }
+        dict set rowtracks $net [lappend known $ty]
+        rect metal3 -2.5 [expr {$ty - 0.2}] [expr {$right - 2.0}] [expr {$ty + 0.2}]
+        incr k
+    }
+    foreach st $stubs {
+        lassign $st sx sy net
+        set ty [lindex [dict get $rowtracks $net] end]
+        if {$kind ne "r" || $sy > $y} { via1 $sx $sy }
+        rect metal2 [expr {$sx - 0.07}] $sy [expr {$sx + 0.07}] $ty
+        via2 $sx $ty
+    }
+    foreach net $rownets { if {[lsearch $nets $net] < 0} { lappend nets $net } }
+    return [expr {$top + [llength $rownets] * $track}]
+}
+
+set rowtracks {}
+set y 0.0
+set y [expr {[row $nrow2 $y] + 3.0}]
+set y [expr {[row $nrow1 $y] + 3.0}]
+set y [expr {[row $nrow3 $y] + 3.0}]
+set pstart $y
+set y [expr {[row $pfets [expr {$y + 1.5}]] + 3.0}]
+set y [row $res [expr {$y + 17.0}]]
+
+# one nwell over the pfet row joins the pfets' wells and guard rings
+rect nwell -2.3 [expr {$pstart - 0.5}] [expr {[llength $pfets] * $pitch - 2.3}] [expr {$pstart + 3.5}]
+
+# metal4 column for each net at the right, joining its tracks in every row
+set xc [expr {[llength $pfets] * $pitch + 2.0}]
+foreach net $nets {
+    set ys [dict get $rowtracks $net]
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    foreach ty $ys {
+        rect metal3 0 [expr {$ty - 0.2}] [expr {$xc + 0.25}] [expr {$ty + 0.2}]
+        via3 $xc $ty
+    }
+    rect metal4 [expr {$xc - 0.25}] [expr {$lo - 0.25}] [expr {$xc + 0.25}] [expr {$hi + 0.25}]
+    if {$net in {VIN VSS ENB_I PB NB}} {
+        box values [expr {$xc - 0.25}]um [expr {$hi - 0.25}]um [expr {$xc + 0.25}]um [expr {$hi + 0.25}]um
+        label $net c metal4
+    }
+    set xc [expr {$xc + 1.0}]
+}
+
+select top cell
+save kenrail_bias
+gds write kenrail_bias.gds
+puts "wrote build/layout/kenrail_bias.gds"
+quit -noprompt
