@@ -1,0 +1,265 @@
+# kenrail_ea layout
+
+# set sizes in um (w is one finger's width)
+set pair_w 7.5
+set pair_l 5
+set tail_w 2
+set tail_l 2
+set tail_n 5
+set load_w 2
+set load_l 2
+set load_n 16
+set mirror_w 2
+set mirror_bottom_l 4
+set mirror_top_l 1
+set cs_w 4
+set cs_l 1
+set cs_n 2
+set sink_w 1
+set sink_l 2
+set sink_n 16
+set sink_rows 4
+set park_w 1
+set park_l 0.15
+
+# set the floorplan: trunks on the left, devices stacked to the right
+set gap 1.4
+set trunk_pitch 1.0
+set trunks {VIN VSS PB NB ENB_I EN_I FBG VREF TL N1 N1M X3 X4 X5 NG}
+set column_x [expr {[llength $trunks] * $trunk_pitch + 1.5}]
+
+# Set the generator's offsets (gate pad above the diffusion, guard-ring metal below it, shift of
+# the diffusion with botc 0). They were read from its drawn devices, because it does not report them.
+array set pad_rise {n 0.275 p 0.32}
+array set ring_drop {n 0.785 p 0.83}
+set ring_drop_open 0.475
+array set open_shift {n 0.155 p 0.18}
+
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc via1 {x y} {
+    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc trunk_x {net} {
+    global trunks trunk_pitch
+    return [expr {0.6 + [lsearch -exact $trunks $net] * $trunk_pitch}]
+}
+
+# place a generated device with its lower-left corner at x y
+proc place {inst type x y w l nf args} {
+    global dev pad_rise ring_drop ring_drop_open open_shift
+    set params [dict merge [sky130::${type}_defaults] [list w $w l $l nf $nf m 1 viagb 100] $args]
+    set cell [magic::gencell_makecell sky130::$type {*}[dict remove $params class compatible]]
+    box values 0 0 0 0
+    getcell $cell child ll parent [um $x] [um $y]
+    identify $inst
+
+    # Shift the device onto x y: getcell's lower left ignores the n-well overhang.
+    select cell $inst
+    lassign [box values] llx lly
+    move e [um [expr {$x - $llx * 0.005}]]
+    move n [um [expr {$y - $lly * 0.005}]]
+    select cell $inst
+    lassign [box values] llx lly urx ury
+    select clear
+    foreach v {llx lly urx ury} { set $v [expr {[set $v] * 0.005}] }
+    regexp {__(.)fet} $type -> kind
+    set ox [expr {($llx + $urx) / 2.0}]
+    set oy [expr {($lly + $ury) / 2.0}]
+    set open [expr {[dict get $params botc] == 0}]
+    set dbot [expr {$oy - $w / 2.0 - ($open ? $open_shift($kind) : 0)}]
+    set dtop [expr {$dbot + $w}]
+    set dev($inst) [dict create ox $ox w $w l $l nf $nf pitch [expr {$l + 0.29}] \
+        dbot $dbot dtop $dtop pad [expr {$dtop + $pad_rise($kind)}] \
+        padbot [expr {$dbot - $pad_rise($kind)}] \
+        ring [expr {$dbot - ($open ? $ring_drop_open : $ring_drop($kind))}] \
+        llx $llx urx $urx top $ury]
+    puts "placed $inst ($type w=$w l=$l nf=$nf) at [format %.2f,%.2f $llx $lly]"
+    return $ury
+}
+
+proc get {inst key} { global dev; return [dict get $dev($inst) $key] }
+
+proc strip_x {inst k} {
+    return [expr {[get $inst ox] + ($k - [get $inst nf] / 2.0) * [get $inst pitch]}]
+}
+
+proc gate_x {inst k} {
+    return [expr {[get $inst ox] + ($k - ([get $inst nf] - 1) / 2.0) * [get $inst pitch]}]
+}
+
+# run metal2 from a device to its net's trunk and drop a via2 there
+proc line {net y x1} {
+    global trunk_low trunk_high
+    set xt [trunk_x $net]
+    rect metal2 [expr {$xt - 0.2}] [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    via2 $xt $y
+    if {![info exists trunk_low($net)] || $y < $trunk_low($net)} { set trunk_low($net) $y }
+    if {![info exists trunk_high($net)] || $y > $trunk_high($net)} { set trunk_high($net) $y }
+}
+
+# join the listed diffusion strips with a metal2 bus at a fraction of the finger's width
+proc bus {inst net frac strips} {
+    set y [expr {[get $inst dbot] + $frac * [get $inst w]}]
+    set xmax 0
+    foreach k $strips {
+        set x [strip_x $inst $k]
+        via1 $x $y
+        if {$x > $xmax} { set xmax $x }
+    }
+    line $net $y [expr {$xmax + 0.13}]
+}
+
+# join the listed gates on their top (or bottom) contacts
+proc gates {inst net fingers {side pad} {join 1}} {
+    set y [get $inst $side]
+    set half [expr {[get $inst l] / 2.0 - 0.04}]
+    set first [gate_x $inst [lindex $fingers 0]]
+    set last [gate_x $inst [lindex $fingers end]]
+    if {$join} {
+        rect metal1 [expr {$first - $half}] [expr {$y - 0.115}] [expr {$last + $half}] [expr {$y + 0.115}]
+        via1 $first $y
+    } else {
+        foreach k $fingers { via1 [gate_x $inst $k] $y }
+    }
+    line $net $y [expr {$last + 0.13}]
+}
+
+# tie the guard ring's bottom metal to its net
+proc ring {inst net} {
+    set x [expr {[get $inst llx] + 0.7}]
+    via1 $x [get $inst ring]
+    line $net [get $inst ring] [expr {$x + 0.13}]
+}
+
+# extend source strips down to the guard ring (devices placed with botc 0)
+proc drop {inst strips} {
+    foreach k $strips {
+        set x [strip_x $inst $k]
+        rect metal1 [expr {$x - 0.115}] [get $inst ring] [expr {$x + 0.115}] [expr {[get $inst dbot] + 0.1}]
+    }
+}
+
+proc seq {first last {step 1}} {
+    set out {}
+    for {set k $first} {$k <= $last} {incr k $step} { lappend out $k }
+    return $out
+}
+
+# start an empty top cell
+file mkdir build/layout
+load kenrail_ea -force
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set lvt sky130_fd_pr__pfet_01v8_lvt
+set y 0
+
+# place the power-down parks of N1 and N1M
+foreach {inst net} {xk1 N1 xk2 N1M} {
+    set y [expr {[place $inst $nfet $column_x $y $park_w $park_l 1 botc 0] + $gap}]
+    drop $inst 1
+    bus $inst $net 0.5 0
+    gates $inst ENB_I 0
+    ring $inst VSS
+}
+
+# place the stage-2 pull-down limit, one row a gencell
+for {set row 0} {$row < $sink_rows} {incr row} {
+    set inst xsink$row
+    set y [expr {[place $inst $nfet $column_x $y $sink_w $sink_l $sink_n botc 0] + $gap}]
+    drop $inst [seq 0 $sink_n 2]
+    bus $inst X5 0.5 [seq 1 $sink_n 2]
+    gates $inst NB [seq 0 [expr {$sink_n - 1}]]
+    ring $inst VSS
+}
+
+# place the stage-2 common source
+set y [expr {[place xcs $nfet $column_x $y $cs_w $cs_l $cs_n] + $gap}]
+bus xcs NG 0.3 [seq 0 $cs_n 2]
+bus xcs X5 0.7 [seq 1 $cs_n 2]
+gates xcs N1 [seq 0 [expr {$cs_n - 1}]]
+ring xcs VSS
+
+# interdigitate the mirror bottoms X3 X4 X4 X3 around a shared VSS
+set y [expr {[place xmb $nfet $column_x $y $mirror_w $mirror_bottom_l 4 botc 0] + $gap}]
+drop xmb {1 3}
+bus xmb X3 0.3 {0 4}
+bus xmb X4 0.7 {2}
+gates xmb N1M {0 1 2 3}
+ring xmb VSS
+
+# place the mirror tops, each two fingers around its own source
+foreach {inst drain source} {xm3t N1M X3 xm4t N1 X4} {
+    set y [expr {[place $inst $nfet $column_x $y $mirror_w $mirror_top_l 2] + $gap}]
+    bus $inst $drain 0.3 {0 2}
+    bus $inst $source 0.7 {1}
+    gates $inst N1M {0 1}
+    ring $inst VSS
+}
+
+# Place the input pair as dummy A B B A dummy over dummy B A A B dummy in one n-well at TL.
+# Each dummy's gate is tied to the drain that it shares with its neighbour, so LVS drops it.
+set pair_bottom $y
+foreach {inst outer inner gate_a gate_b} {xpair0 N1 N1M {1 4} {2 3} xpair1 N1M N1 {2 3} {1 4}} {
+    set top [place $inst $lvt $column_x $y $pair_w $pair_l 6 ]
+    set y [expr {$top + $gap}]
+    bus $inst $outer 0.2 {0 1 5 6}
+    bus $inst TL 0.5 {2 4}
+    bus $inst $inner 0.8 {3}
+    gates $inst FBG $gate_a pad 0
+    gates $inst VREF $gate_b padbot 0
+    foreach {k strip} {0 0 5 6} {
+        set x [strip_x $inst $strip]
+        set toward [expr {[gate_x $inst $k] - $x}]
+        rect metal1 [expr {$x - 0.115}] [expr {[get $inst dtop] - 0.1}] [expr {$x + 0.115}] [expr {[get $inst pad] + 0.115}]
+        rect metal1 $x [expr {[get $inst pad] - 0.115}] [expr {$x + $toward}] [expr {[get $inst pad] + 0.115}]
+    }
+    ring $inst TL
+}
+rect nwell [get xpair0 llx] [get xpair0 top] [get xpair0 urx] [expr {[get xpair0 top] + $gap}]
+
+# place the tail and the stage-2 load, PB units with sources on one VIN n-well
+set y [expr {$y + 0.6}]
+foreach {inst drain count} [list xtail TL $tail_n xload NG $load_n] {
+    set y [expr {[place $inst $pfet $column_x $y $tail_w $tail_l $count botc 0] + $gap}]
+    drop $inst [seq 0 $count 2]
+    bus $inst $drain 0.5 [seq 1 $count 2]
+    gates $inst PB [seq 0 [expr {$count - 1}]]
+    ring $inst VIN
+}
+rect nwell [get xtail llx] [get xtail top] [get xtail urx] [expr {[get xtail top] + $gap}]
+
+# paint the trunks and label every one (ports and the inner nets TL, X3, X4, X5)
+foreach net $trunks {
+    set x [trunk_x $net]
+    if {![info exists trunk_low($net)]} {
+        set trunk_low($net) 0
+        set trunk_high($net) 1
+    }
+    rect metal3 [expr {$x - 0.2}] [expr {$trunk_low($net) - 0.4}] [expr {$x + 0.2}] [expr {$trunk_high($net) + 0.4}]
+    box values [um [expr {$x - 0.2}]] [um [expr {$trunk_high($net) - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$trunk_high($net) + 0.2}]]
+    label $net c metal3
+}
+
+# check and write the GDS
+select top cell
+lassign [box values] llx lly urx ury
+drc check
+drc catchup
+puts [format "kenrail_ea: %.2f x %.2f um, Magic DRC count %d" [expr {($urx - $llx) * 0.005}] \
+    [expr {($ury - $lly) * 0.005}] [drc list count total]]
+gds write build/layout/kenrail_ea.gds
+puts "wrote build/layout/kenrail_ea.gds"
+quit -noprompt
