@@ -21,8 +21,9 @@ XPASS pdrain ng vin vin sky130_fd_pr__pfet_01v8 W=600 L=0.35 nf=120 m=1 ad=87 as
 VPASS pdrain 0 1.2
 
 * Servo FBG so that the pass device carries 1 mA, as the regulator's loop does. It reaches FBG
-* through 1 GH and the divider's 75 kohm, so the 10 Hz AC run sees the open-loop gain.
-BSERVO fbs 0 V = 0.6 + 20*(i(vpass) - 1m)
+* through 1 GH and the divider's 75 kohm, so the 10 Hz AC run sees the open-loop gain. Its gain
+* of 1 mV per uA keeps the current within 1% for a systematic offset of up to 10 mV.
+BSERVO fbs 0 V = 0.6 + 1000*(i(vpass) - 1m)
 LSERVO fbs fbf 1G
 RFB fbf fbg 75k
 VAC fbac 0 0 AC 1

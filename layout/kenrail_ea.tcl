@@ -9,8 +9,9 @@ set tail_n 5
 set load_w 2
 set load_l 2
 set load_n 16
-set mirror_w 2
-set mirror_bottom_l 4
+set mirror_bottom_w 4
+set mirror_bottom_l 2
+set mirror_top_w 2
 set mirror_top_l 1
 set cs_w 4
 set cs_l 1
@@ -193,42 +194,58 @@ gates xcs N1 [seq 0 [expr {$cs_n - 1}]]
 ring xcs VSS
 
 # interdigitate the mirror bottoms X3 X4 X4 X3 around a shared VSS
-set y [expr {[place xmb $nfet $column_x $y $mirror_w $mirror_bottom_l 4 botc 0] + $gap}]
+set y [expr {[place xmb $nfet $column_x $y $mirror_bottom_w $mirror_bottom_l 4 botc 0] + $gap}]
 drop xmb {1 3}
 bus xmb X3 0.3 {0 4}
 bus xmb X4 0.7 {2}
 gates xmb N1M {0 1 2 3}
 ring xmb VSS
 
-# place the mirror tops, each two fingers around its own source
-foreach {inst drain source} {xm3t N1M X3 xm4t N1 X4} {
-    set y [expr {[place $inst $nfet $column_x $y $mirror_w $mirror_top_l 2] + $gap}]
-    bus $inst $drain 0.3 {0 2}
-    bus $inst $source 0.7 {1}
-    gates $inst N1M {0 1}
+# Place the mirror tops as M3T M4T M4T M3T, each half of M3T in its own diffusion.
+# The two share no node, so each net gets its own metal2 track across the row.
+set x $column_x
+set top 0
+foreach {inst nf strips} {xm3ta 1 {X3 N1M} xm4t 2 {X4 N1 X4} xm3tb 1 {N1M X3}} {
+    set top [place $inst $nfet $x $y $mirror_top_w $mirror_top_l $nf]
+    set x [get $inst urx]
+    foreach {net frac} {X3 0.125 N1M 0.375 N1 0.625 X4 0.875} {
+        set picked [lsearch -all -exact $strips $net]
+        if {[llength $picked]} { bus $inst $net $frac $picked }
+    }
+    gates $inst N1M [seq 0 [expr {$nf - 1}]]
     ring $inst VSS
 }
+set y [expr {$top + $gap}]
 
-# Place the input pair as dummy A B B A dummy over dummy B A A B dummy in one n-well at TL.
-# Each dummy's gate is tied to the drain that it shares with its neighbour, so LVS drops it.
-set pair_bottom $y
-foreach {inst outer inner gate_a gate_b} {xpair0 N1 N1M {1 4} {2 3} xpair1 N1M N1 {2 3} {1 4}} {
-    set top [place $inst $lvt $column_x $y $pair_w $pair_l 6 ]
+# Place the input pair as A B B A over B A A B in one n-well at TL, with a dummy at each end.
+# Each dummy has its own diffusion, gate and ring on TL, so N1 and N1M see none of it and LVS
+# drops it as shorted.
+foreach {row outer inner gate_a gate_b} {0 N1 N1M {0 3} {1 2} 1 N1M N1 {1 2} {0 3}} {
+    set x $column_x
+    foreach {inst nf} [list xdummy${row}a 1 xpair$row 4 xdummy${row}b 1] {
+        set top [place $inst $lvt $x $y $pair_w $pair_l $nf]
+        set x [get $inst urx]
+        ring $inst TL
+    }
     set y [expr {$top + $gap}]
-    bus $inst $outer 0.2 {0 1 5 6}
-    bus $inst TL 0.5 {2 4}
-    bus $inst $inner 0.8 {3}
-    gates $inst FBG $gate_a pad 0
-    gates $inst VREF $gate_b padbot 0
-    foreach {k strip} {0 0 5 6} {
-        set x [strip_x $inst $strip]
-        set toward [expr {[gate_x $inst $k] - $x}]
+
+    # wire the pair
+    bus xpair$row $outer 0.2 {0 4}
+    bus xpair$row TL 0.5 {1 3}
+    bus xpair$row $inner 0.8 {2}
+    gates xpair$row FBG $gate_a pad 0
+    gates xpair$row VREF $gate_b padbot 0
+
+    # tie each dummy's gate to its left strip, both strips to TL
+    foreach inst [list xdummy${row}a xdummy${row}b] {
+        set x [strip_x $inst 0]
+        set toward [expr {[gate_x $inst 0] - $x}]
         rect metal1 [expr {$x - 0.115}] [expr {[get $inst dtop] - 0.1}] [expr {$x + 0.115}] [expr {[get $inst pad] + 0.115}]
         rect metal1 $x [expr {[get $inst pad] - 0.115}] [expr {$x + $toward}] [expr {[get $inst pad] + 0.115}]
+        bus $inst TL 0.5 {0 1}
     }
-    ring $inst TL
 }
-rect nwell [get xpair0 llx] [get xpair0 top] [get xpair0 urx] [expr {[get xpair0 top] + $gap}]
+rect nwell [get xdummy0a llx] [get xpair0 top] [get xdummy0b urx] [expr {[get xpair0 top] + $gap}]
 
 # place the tail and the stage-2 load, PB units with sources on one VIN n-well
 set y [expr {$y + 0.6}]
