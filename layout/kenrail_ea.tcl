@@ -9,13 +9,14 @@ set tail_n 5
 set load_w 2
 set load_l 2
 set load_n 16
+set load_rows 2
 set mirror_bottom_w 4
 set mirror_bottom_l 2
 set mirror_top_w 2
 set mirror_top_l 1
 set cs_w 4
 set cs_l 1
-set cs_n 2
+set cs_n 4
 set sink_w 1
 set sink_l 2
 set sink_n 16
@@ -247,16 +248,22 @@ foreach {row outer inner gate_a gate_b} {0 N1 N1M {0 3} {1 2} 1 N1M N1 {1 2} {0 
 }
 rect nwell [get xdummy0a llx] [get xpair0 top] [get xdummy0b urx] [expr {[get xpair0 top] + $gap}]
 
-# place the tail and the stage-2 load, PB units with sources on one VIN n-well
+# place the tail and the stage-2 load rows, PB units with sources on one VIN n-well
 set y [expr {$y + 0.6}]
-foreach {inst drain count} [list xtail TL $tail_n xload NG $load_n] {
+set rows [list xtail TL $tail_n]
+for {set row 0} {$row < $load_rows} {incr row} { lappend rows xload$row NG $load_n }
+foreach {inst drain count} $rows {
     set y [expr {[place $inst $pfet $column_x $y $tail_w $tail_l $count botc 0] + $gap}]
     drop $inst [seq 0 $count 2]
     bus $inst $drain 0.5 [seq 1 $count 2]
     gates $inst PB [seq 0 [expr {$count - 1}]]
     ring $inst VIN
 }
-rect nwell [get xtail llx] [get xtail top] [get xtail urx] [expr {[get xtail top] + $gap}]
+
+# fill the n-well between the rows
+foreach {inst drain count} [lrange $rows 0 end-3] {
+    rect nwell [get $inst llx] [get $inst top] [get $inst urx] [expr {[get $inst top] + $gap}]
+}
 
 # paint the trunks and label every one (ports and the inner nets TL, X3, X4, X5)
 foreach net $trunks {
