@@ -1,31 +1,29 @@
-"""Layout picture of a drawn cell."""
+# Cell picture from GDS
 
 import os
 import sys
 
 import klayout.lay as lay
 
+cell = sys.argv[1]
+gds = f"build/layout/{cell}.gds"
+png = f"doc/img/{cell}.png"
+layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: picture.py CELL.gds OUT.png")
-    gds, png = sys.argv[1], sys.argv[2]
-    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-
-    # load the cell with the kit's layer colours
-    print(f"reading {gds}")
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
+# show every level in the kit's colours
+print(f"reading {gds}")
+view = lay.LayoutView()
+view.load_layout(gds, True)
+if os.path.exists(layers):
     view.load_layer_props(layers)
-    view.max_hier()
-    view.zoom_fit()
+view.set_config("grid-visible", "false")
+view.max_hier()
+view.zoom_fit()
 
-    # keep the picture small: 640 pixels wide, no grid
-    view.set_config("grid-visible", "false")
-    view.set_config("background-color", "#ffffff")
-    view.save_image(png, 640, 480)
-    print(f"wrote {png} ({os.path.getsize(png)} bytes)")
-
-
-if __name__ == "__main__":
-    main()
+# write a small PNG, kept under 100 kB by its size
+os.makedirs(os.path.dirname(png), exist_ok=True)
+view.save_image(png, 800, 800)
+size = os.path.getsize(png)
+print(f"wrote {png} ({size} bytes)")
+if size > 100_000:
+    sys.exit(f"ERROR: {png} is {size} bytes, over 100 kB")
