@@ -40,7 +40,7 @@ set res_inner_segments 1
 set res_damper_l 43
 set res_damper_segments 2
 set res_bias_l 230
-set res_bias_segments 20
+set res_bias_segments 10
 set cap_inner 20.9
 set cap_outer 31.2
 set cap_damper 22
@@ -172,12 +172,15 @@ proc gates {inst net fingers} {
     line $net $y [expr {$last + 0.13}]
 }
 
-# tie a strip to the gate pad of a neighbouring finger (diodes and dummies)
-proc tie {inst strip finger} {
+# Tie a strip to the gate pad of a neighbouring finger (diodes and dummies). With full set, the
+# metal covers the strip's whole height and its via pads, which would leave notches otherwise.
+proc tie {inst strip finger {full 0}} {
     set x [strip_x $inst $strip]
     set pad [get $inst pad]
-    set toward [expr {[gate_x $inst $finger] > $x ? 0.115 : -0.115}]
-    rect metal1 [expr {$x - $toward}] [expr {[get $inst dtop] - 0.1}] [gate_x $inst $finger] [expr {$pad + 0.115}]
+    set half [expr {$full ? 0.18 : 0.115}]
+    set bottom [expr {$full ? [get $inst dbot] + 0.1 : [get $inst dtop] - 0.1}]
+    set toward [expr {[gate_x $inst $finger] > $x ? $half : -$half}]
+    rect metal1 [expr {$x - $toward}] $bottom [gate_x $inst $finger] [expr {$pad + 0.115}]
 }
 
 # tie the guard ring's bottom metal to its net
@@ -217,7 +220,7 @@ proc unit_row {inst kind x y w l n first second rail gate} {
         incr count($side) [expr {($s == 1 || $s == $n + 1) ? 1 : 2}]
     }
     lappend on(first) 0
-    tie $inst 0 0
+    tie $inst 0 0 1
     set right [expr {$n + 2}]
     if {$n % 2 == 1} {
         drop $inst [concat [seq 2 [expr {$n + 1}] 2] $right]
@@ -226,7 +229,7 @@ proc unit_row {inst kind x y w l n first second rail gate} {
         set side [expr {(($n + 1 - 1) / 2) % 2 == 0 ? "first" : "second"}]
         lappend on($side) $right
     }
-    tie $inst $right [expr {$n + 1}]
+    tie $inst $right [expr {$n + 1}] 1
     bus $inst $first [expr {0.25 * $w}] $on(first)
     bus $inst $second [expr {0.75 * $w}] $on(second)
     gates $inst $gate [seq 1 $n]
@@ -235,9 +238,23 @@ proc unit_row {inst kind x y w l n first second rail gate} {
     return [expr {$top + $gap}]
 }
 
-# place a resistor as series segments and return its top
-proc resistor {inst type x y l segments a b} {
-    global gap
+# Place a buffer pair's units in four rows of half the count each. Every row swaps the two nets'
+# shares of the row above, so each net gets exactly its count and the rows share one centroid.
+proc unit_array {prefix kind x y w l units first second rail gate} {
+    global gaps gap
+    set long [expr {($units + 1) / 2}]
+    set short [expr {$units - $long}]
+    set row 0
+    foreach {n a b} [list $long $first $second $short $second $first $short $first $second $long $second $first] {
+        set y [unit_row $prefix$row $kind $x $y $w $l $n $a $b $rail $gate]
+        lappend gaps [expr {$y - $gap / 2.0}]
+        incr row
+    }
+    return $y
+}
+
+# place a resistor as series segments, terminal a at a height up its first top head
+proc resistor {inst type x y l segments a b {a_height 0.35}} {
     set w [expr {$type eq "0p35" ? 0.35 : 0.69}]
     set seg_l [expr {double($l) / $segments}]
     lassign [drop_cell $inst sky130_fd_pr__res_high_po_$type $x $y \
@@ -261,7 +278,7 @@ proc resistor {inst type x y l segments a b} {
     }
 
     # reach terminal a on the first top head and b on the last free head
-    set ya [expr {$head_bottom + 0.35}]
+    set ya [expr {$head_bottom + $a_height}]
     via1 $sx(0) $ya
     line $a $ya [expr {$sx(0) + 0.13}]
     set last [expr {$segments - 1}]
@@ -278,7 +295,7 @@ proc resistor {inst type x y l segments a b} {
     via1 [expr {$llx + 0.7}] $yr
     line VSS $yr [expr {$llx + 0.83}]
     puts "placed $inst (res_high_po_$type l=$l in $segments segments) at [format %.2f,%.2f $llx $lly]"
-    return [expr {$ury + $gap}]
+    return [list $urx $ury]
 }
 
 # place a MIM capacitor: bottom plate down to metal2 at a free gap, top plate on metal4 to its trunk
@@ -323,11 +340,8 @@ foreach {inst kind net gate rail} {xmkso n SO ENB_I VSS xmksi n SI ENB_I VSS xmk
     ring $inst $rail
 }
 
-# interleave the two sinks' NB units in two rows, swapped between rows
-set y [unit_row xsink0 n $column_x $y $sink_unit_w $sink_unit_l $sink_units XOK XIK VSS NB]
-lappend gaps [expr {$y - $gap / 2.0}]
-set y [unit_row xsink1 n $column_x $y $sink_unit_w $sink_unit_l $sink_units XIK XOK VSS NB]
-lappend gaps [expr {$y - $gap / 2.0}]
+# interleave the two sinks' NB units in four rows
+set y [unit_array xsink n $column_x $y $sink_unit_w $sink_unit_l $sink_units XOK XIK VSS NB]
 
 # place the sink cascodes and the two common-gate devices
 foreach {inst kind w l nf drain source gate rail} [list \
@@ -346,11 +360,8 @@ foreach {inst kind w l nf drain source gate rail} [list \
     ring $inst $rail
 }
 
-# interleave the two sources' PB units in two rows, swapped between rows
-set y [unit_row xsource0 p $column_x $y $source_unit_w $source_unit_l $source_units XOS XIS VIN PB]
-lappend gaps [expr {$y - $gap / 2.0}]
-set y [unit_row xsource1 p $column_x $y $source_unit_w $source_unit_l $source_units XIS XOS VIN PB]
-lappend gaps [expr {$y - $gap / 2.0}]
+# interleave the two sources' PB units in four rows
+set y [unit_array xsource p $column_x $y $source_unit_w $source_unit_l $source_units XOS XIS VIN PB]
 
 # place the gate-bias branches
 foreach {inst kind w l nf drain source gate style} $bias_devices {
@@ -362,22 +373,26 @@ foreach {inst kind w l nf drain source gate style} $bias_devices {
     if {$source eq $rail} {
         drop $inst $even
         if {$style eq "diode"} { tie $inst 1 0 } else { bus $inst $drain [expr {$w / 2.0}] $odd }
-    } else {
+    } elseif {$style eq "diode"} {
         bus $inst $source [expr {$w / 2.0}] $odd
         tie $inst 0 0
+    } else {
+        error "$inst: a source off the rail is drawn only for a diode"
     }
     gates $inst $gate [seq 0 [expr {$nf - 1}]]
     ring $inst $rail
 }
 
-# place the resistors
-set y [resistor xri 0p69 $column_x $y $res_inner_l $res_inner_segments SI SID]
+# place the damper and the inner buffer's resistor side by side, then the bias resistors
+lassign [resistor xrd 0p69 $column_x $y $res_damper_l $res_damper_segments ND VSS] right top
+lassign [resistor xri 0p69 [expr {$right + $gap}] $y $res_inner_l $res_inner_segments SI SID] right inner_top
+set y [expr {max($top, $inner_top) + $gap}]
 lappend gaps [expr {$y - $gap / 2.0}]
-set y [resistor xrd 0p69 $column_x $y $res_damper_l $res_damper_segments ND VSS]
-lappend gaps [expr {$y - $gap / 2.0}]
-set y [resistor xrbo 0p35 $column_x $y $res_bias_l $res_bias_segments YBO VSS]
-lappend gaps [expr {$y - $gap / 2.0}]
-set y [resistor xrbi 0p35 $column_x $y $res_bias_l $res_bias_segments YBI VSS]
+
+# Put the two bias resistors side by side. Their VSS lines merge, and YBI runs between the two
+# terminal lines on xrbo's head.
+lassign [resistor xrbo 0p35 $column_x $y $res_bias_l $res_bias_segments YBO VSS] right top
+resistor xrbi 0p35 [expr {$right + $gap}] $y $res_bias_l $res_bias_segments YBI VSS 1.05
 
 # stack the MIM capacitors over the devices
 set cy 0
