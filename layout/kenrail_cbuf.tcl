@@ -15,10 +15,10 @@ set sink_cascode_l 0.5
 set sink_cascode_nf 4
 set source_unit_w 2
 set source_unit_l 2
-set source_units 37
+set source_units 33
 set sink_unit_w 1
 set sink_unit_l 2
-set sink_units 35
+set sink_units 31
 set park_w 1
 set park_l 0.15
 
@@ -37,12 +37,12 @@ set bias_devices {
 # set resistors (total length split into equal series segments) and capacitors
 set res_inner_l 11
 set res_inner_segments 1
-set res_damper_l 43
-set res_damper_segments 2
+set res_damper_l 86
+set res_damper_segments 4
 set res_bias_l 230
 set res_bias_segments 10
-set cap_inner 20.9
-set cap_outer 31.2
+set cap_inner 25.6
+set cap_outer 30.4
 set cap_damper 22
 
 # set the floorplan: trunks on the left, devices stacked to the right, MIMs above the devices
