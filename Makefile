@@ -1,6 +1,7 @@
 # kenrail build and test targets.
 # netlist: xschem writes each leaf cell's SPICE subcircuit into build/netlist.
 # layout:  Magic scripts in layout/ write each drawn cell's GDS into build/layout.
+# pictures: a PNG of each drawn cell for the documents.
 # sim:     the wake-up bench at the typical corner (the main job).
 # test:    pytest on the project's measurements, then signoff on every configuration.
 
@@ -13,7 +14,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 
-.PHONY: netlist layout sim test pytest signoff clean
+.PHONY: netlist layout pictures sim test pytest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -36,13 +37,17 @@ layout:
 	  test -s build/layout/$$(basename $$s .tcl).gds || { echo "ERROR: $$s wrote no GDS"; exit 1; }; \
 	done
 
+# pictures: doc/img/CELL.png of each drawn cell, from its GDS
+pictures: layout
+	@for s in $(LAYOUTS); do $${PYTHON_EXE:-python3} layout/picture.py $$(basename $$s .tcl) || exit 1; done
+
 sim: netlist
 	signoff sim signoff/kenrail.toml wake --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \

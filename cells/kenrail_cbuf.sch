@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1380 400 0 1 {name=l67 sig_type=std_logic lab=VIN}
 T {inner gate bias: 2 PB units} 1340 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MBI
 L=1
-W=0.57
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 1800 370 0 1 {name=l68 sig_type=std_logic lab=VBI}
 C {devices/lab_pin.sym} 1760 400 0 0 {name=l69 sig_type=std_logic lab=VBI}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l70 sig_type=std_logic lab=YBI}
 C {devices/lab_pin.sym} 1800 400 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {replica of the inner CG} 1760 445 0 0 0.15 0.15 {}
+T {W 1.8 sits VBI between MI at ff_hot and MIKC at ss_cold: 55 and 58 mV over VDSAT} 1760 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 400 0 0 {name=RBI
 L=230
 model=res_high_po_0p35

@@ -29,7 +29,7 @@ set bias_devices {
     xmbns  p 2    2   1  VCN  VIN  PB   source
     xmbp   p 0.42 4   1  VCP  VIN  VCP  diode
     xmbo   n 4.6  0.5 1  VBO  YBO  VBO  diode
-    xmbi   n 0.57 1   1  VBI  YBI  VBI  diode
+    xmbi   n 1.8  1   1  VBI  YBI  VBI  diode
     xmbn   n 0.42 8   1  VCN  VSS  VCN  diode
     xmbps  n 1    2   1  VCP  VSS  NB   source
 }
