@@ -2,6 +2,7 @@
 # netlist: xschem writes each leaf cell's SPICE subcircuit into build/netlist.
 # layout:  Magic scripts in layout/ write each drawn cell's GDS into build/layout.
 # pictures: a PNG of each drawn cell for the documents.
+# crossings: each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md.
 # sim:     the wake-up bench at the typical corner (the main job).
 # test:    pytest on the project's measurements, then signoff on every configuration.
 
@@ -14,7 +15,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 
-.PHONY: netlist layout pictures sim test pytest signoff clean
+.PHONY: netlist layout pictures crossings sim test pytest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -40,6 +41,26 @@ layout:
 # pictures: doc/img/CELL.png of each drawn cell, from its GDS
 pictures: layout
 	@for s in $(LAYOUTS); do $${PYTHON_EXE:-python3} layout/picture.py $$(basename $$s .tcl) || exit 1; done
+
+# crossings: BENCH at the three crossing corners of signoff/crossings/CONFIG.toml, one run each;
+# the tables go into doc/crossings.md with the date of the run
+CROSSINGS  := kenrail_bias:bias_start kenrail_ea:ea_cell kenrail_cbuf:cbuf_cell kenrail:dc kenrail:wake
+CROSSCORNERS := ss_cold_lo,ss_cold_hi,ff_hot_lo
+
+crossings: netlist layout
+	@rm -rf build/crossings; mkdir -p build/crossings; \
+	{ echo "# kenrail at the crossing corners"; echo; \
+	  echo "Written by make crossings (a generated file; the Makefile is its generator), run of $$(date -u +%Y-%m-%d)."; \
+	  echo "Corners: ss_cold_lo (ss, 1.62 V, -20 C, res and cap low), ss_cold_hi (ss, 1.98 V, -20 C, res and cap low),"; \
+	  echo "ff_hot_lo (ff, 1.62 V, 85 C, res and cap high). Drawn cells are simulated from their extraction."; } > build/crossings/table.md; \
+	for item in $(CROSSINGS); do \
+	  cfg=$${item%%:*}; bench=$${item##*:}; out=build/crossings/$$cfg-$$bench; \
+	  echo "== $$cfg $$bench"; \
+	  signoff sim signoff/crossings/$$cfg.toml $$bench --corner $(CROSSCORNERS) --out $$out 2>&1 | tee $$out.log; \
+	  test -s $$out/spec/table.md || { echo "ERROR: $$cfg $$bench wrote no table"; exit 1; }; \
+	  { echo; echo "## $$cfg, bench $$bench"; echo; cat $$out/spec/table.md; } >> build/crossings/table.md; \
+	done; \
+	cp build/crossings/table.md doc/crossings.md
 
 sim: netlist
 	signoff sim signoff/kenrail.toml wake --corner tt

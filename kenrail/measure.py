@@ -1,28 +1,4 @@
-"""kenrail measurements: loop gain and margins, settling, load-step deviation, ringing.
-
-The benches write their waveforms with ngspice's ``wrdata`` after ``set wr_singlescale`` and
-``set wr_vecnames``; this module reads those files and prints figures as ``name = number`` lines.
-Any input or signal that does not allow a measurement ends the command with one line starting
-``ERROR:`` (on stderr and on stdout) and a non-zero exit, before any figure is printed.
-
-Command line (run from the project root)::
-
-    python3 -m kenrail.measure loop DIR
-    python3 -m kenrail.measure loopgain DIR
-    python3 -m kenrail.measure settle FILE --from T0 --to T1 --band B --name NAME
-                                   [--vec V] [--hold H] [--band-pct P]
-    python3 -m kenrail.measure step FILE --edge T --to T1 --dir down|up --name NAME [--vec V]
-                                   [--pre P] [--ring-window W --ring-max-mv R]
-    python3 -m kenrail.measure ring FILE --from T0 --to T1 --max-mv R --name NAME [--vec V]
-    python3 -m kenrail.measure ringing FILE --from T0 --to T1 --name NAME [--vec V] [--hold H]
-                                   [--floor F]
-    python3 -m kenrail.measure overshoot FILE --from T0 --to T1 --name NAME [--vec V] [--hold H]
-
-Units: times in seconds and voltages in volts on the command line and in the functions; the
-printed settling time is in microseconds and printed deviations, overshoot and ringing in
-millivolts; the ringing command prints NAME_ratio (no unit) and NAME_count.
-Numbers only: numpy.
-"""
+"""kenrail measurements: loop gain, settling, load-step deviation, ringing."""
 
 import argparse
 import math
@@ -723,7 +699,12 @@ def _cmd_overshoot(args):
 
 def _parser():
     parser = _Parser(prog="python3 -m kenrail.measure",
-                     description="kenrail measurements on ngspice wrdata files")
+                     description="kenrail measurements on ngspice wrdata files",
+                     epilog="Files come from ngspice's wrdata after set wr_singlescale and set "
+                            "wr_vecnames. Times and voltages are given in s and V; the settling "
+                            "time prints in us, deviations, overshoot and ringing in mV. Input "
+                            "that allows no measurement prints one line starting ERROR: and "
+                            "exits non-zero before any figure.")
     sub = parser.add_subparsers(dest="command", parser_class=_Parser)
     sub.required = True
 

@@ -1,0 +1,391 @@
+* kenrail offset by function: VOUT shift from a one-sigma threshold step on each device
+* At {iload} (1 mA). The kit's mismatch on these devices is a threshold shift of
+* sigma = slope / sqrt(W L m) (W, L in um) added to delvto, and a sheet-resistance shift on each
+* resistor's body and heads. Each device gets its one sigma in turn; the VOUT shifts add as root
+* sum of squares by function. Linear: it reads the operating point, not the tails.
+* Not stepped: the power-down devices of kenrail_pd and the parks (off while EN is high), and the
+* capacitors (no DC path). Schematic only: extraction renames the devices.
+.include $ROOT/spice/kenrail.spice
+.include $ROOT/benches/bank.spice
+.param iload=1m
+
+* supplies and sources, as in the mc bench
+VVIN vsup 0 {vdd}
+RVIN vsup vin 1
+VVREF vrefs 0 0.6
+RVREF vrefs vref 10k
+VEN ens 0 {ven}
+REN ens en 1k
+XDUT vin vout vref en 0 kenrail
+
+* column-bank load
+VLOAD vout bd 0
+XBANK bd bref 0 0 kenrail_bank
+IREF 0 bref {iload/10}
+
+.control
+set num_threads=1
+op
+let vout_mv = v(vout) * 1e3
+echo "vout_mv = $&vout_mv"
+
+* Scalars that outlive each op's plot live in the constants plot, which every plot reads.
+setplot const
+let v0 = op1.vout_mv / 1e3
+
+* functions: 0 pair, 1 mirror, 2 tail and stage 2, 3 buffer sources and sinks,
+* 4 buffer common gates and their gate bias, 5 bias cell, 6 divider, 7 pass device
+let acc = vector(8) * 0
+
+* threshold slopes (V um) of the kit's mismatch
+set s_n = 3.356e-3
+set s_nl = 5.456e-3
+set s_p = 5.856e-3
+set s_pl = 1.089e-2
+
+* sheet-resistance slopes of res_high_po: body (um), heads (um^0.5)
+set s_rb = 2.060e-2
+set s_rh = 6.300e-2
+
+* one device: step delvto by its sigma, read VOUT, restore
+* lists: function index, slope, inner model name, then the instance paths under xdut.xloop
+set n = sky130_fd_pr__nfet_01v8
+set nl = sky130_fd_pr__nfet_01v8_lvt
+set p = sky130_fd_pr__pfet_01v8
+set pl = sky130_fd_pr__pfet_01v8_lvt
+
+set gi = 0
+set slope = $s_pl
+set model = $pl
+foreach d xea.xm1 xea.xm2
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+
+set gi = 1
+set slope = $s_n
+set model = $n
+foreach d xea.xm3b xea.xm4b xea.xm3t xea.xm4t
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+
+set gi = 2
+set slope = $s_n
+set model = $n
+foreach d xea.xm5 xea.xm5l
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+set slope = $s_p
+set model = $p
+foreach d xea.xmt xea.xm6
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+
+set gi = 3
+set slope = $s_p
+set model = $p
+foreach d xcbuf.xmos xcbuf.xmosc xcbuf.xmis xcbuf.xmisc
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+set slope = $s_n
+set model = $n
+foreach d xcbuf.xmok xcbuf.xmokc xcbuf.xmik xcbuf.xmikc
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+
+set gi = 4
+set slope = $s_n
+set model = $n
+foreach d xcbuf.xmo xcbuf.xmi xcbuf.xmbo xcbuf.xmbi xcbuf.xmbn xcbuf.xmbps
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+set slope = $s_p
+set model = $p
+foreach d xcbuf.xmbos xcbuf.xmbis xcbuf.xmbns xcbuf.xmbp
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+
+set gi = 5
+set slope = $s_n
+set model = $n
+foreach d xbias.xmn1a xbias.xmn1b xbias.xmn2a xbias.xmn2b xbias.xmen xbias.xmin xbias.xmr1a xbias.xmr1b xbias.xmr2a xbias.xmr2b xbias.xmyn xbias.xmys xbias.xmyr xbias.xmyin xbias.xmi2 xbias.xmis2
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+set slope = $s_nl
+set model = $nl
+foreach d xbias.xmsq
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+set slope = $s_p
+set model = $p
+foreach d xbias.xmp3a xbias.xmp3b xbias.xmp4a xbias.xmp4b xbias.xmep xbias.xmip xbias.xmss xbias.xmrp xbias.xmrq xbias.xmjs xbias.xmj xbias.xmyp xbias.xmyh xbias.xmyip xbias.xmxa
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+set slope = $s_pl
+set model = $pl
+foreach d xbias.xmsr
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+
+set gi = 7
+set slope = $s_p
+set model = $p
+foreach d xpass.xmp
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+
+* resistors: body sigma s_rb / sqrt(w l), heads s_rh / sqrt(w); the drawn width by type
+* 6 divider (1.41 um), 4 buffer degeneration and gate-bias resistors, 5 bias cell
+set gi = 6
+set rw = 1.41
+foreach d xpass.xra1 xpass.xra2 xpass.xra3 xpass.xra4 xpass.xra5 xpass.xra6 xpass.xra7 xpass.xra8 xpass.xra9 xpass.xra10 xpass.xrb1 xpass.xrb2 xpass.xrb3 xpass.xrb4 xpass.xrb5 xpass.xrb6 xpass.xrb7 xpass.xrb8 xpass.xrb9 xpass.xrb10
+  setplot const
+  let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
+  let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]
+  let h0 = @r.xdut.xloop.{$d}.x0.rhead[resistance]
+  let sb = $s_rb / sqrt($rw * l)
+  let sh = $s_rh / sqrt($rw)
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0 * (1 + sb)
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d body $&dv mV"
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0 * (1 + sh)
+  op
+  let dh = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0
+  let acc[$gi] = acc[$gi] + dh * dh
+  echo "note: $d heads $&dh mV"
+end
+
+set gi = 4
+set rw = 0.69
+foreach d xcbuf.xri
+  setplot const
+  let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
+  let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]
+  let h0 = @r.xdut.xloop.{$d}.x0.rhead[resistance]
+  let sb = $s_rb / sqrt($rw * l)
+  let sh = $s_rh / sqrt($rw)
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0 * (1 + sb)
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d body $&dv mV"
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0 * (1 + sh)
+  op
+  let dh = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0
+  let acc[$gi] = acc[$gi] + dh * dh
+  echo "note: $d heads $&dh mV"
+end
+set rw = 0.35
+foreach d xcbuf.xrbo xcbuf.xrbi
+  setplot const
+  let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
+  let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]
+  let h0 = @r.xdut.xloop.{$d}.x0.rhead[resistance]
+  let sb = $s_rb / sqrt($rw * l)
+  let sh = $s_rh / sqrt($rw)
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0 * (1 + sb)
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d body $&dv mV"
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0 * (1 + sh)
+  op
+  let dh = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0
+  let acc[$gi] = acc[$gi] + dh * dh
+  echo "note: $d heads $&dh mV"
+end
+
+set gi = 5
+set rw = 0.69
+foreach d xbias.xr1 xbias.xr2 xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5
+  setplot const
+  let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
+  let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]
+  let h0 = @r.xdut.xloop.{$d}.x0.rhead[resistance]
+  let sb = $s_rb / sqrt($rw * l)
+  let sh = $s_rh / sqrt($rw)
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0 * (1 + sb)
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d body $&dv mV"
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0 * (1 + sh)
+  op
+  let dh = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0
+  let acc[$gi] = acc[$gi] + dh * dh
+  echo "note: $d heads $&dh mV"
+end
+
+* root sum of squares by function, and of all
+let pair_mv = sqrt(acc[0])
+let mirror_mv = sqrt(acc[1])
+let stage2_mv = sqrt(acc[2])
+let sources_sinks_mv = sqrt(acc[3])
+let buffer_gates_mv = sqrt(acc[4])
+let bias_mv = sqrt(acc[5])
+let divider_mv = sqrt(acc[6])
+let pass_mv = sqrt(acc[7])
+let total_mv = sqrt(acc[0] + acc[1] + acc[2] + acc[3] + acc[4] + acc[5] + acc[6] + acc[7])
+echo "pair_mv = $&pair_mv"
+echo "mirror_mv = $&mirror_mv"
+echo "stage2_mv = $&stage2_mv"
+echo "sources_sinks_mv = $&sources_sinks_mv"
+echo "buffer_gates_mv = $&buffer_gates_mv"
+echo "bias_mv = $&bias_mv"
+echo "divider_mv = $&divider_mv"
+echo "pass_mv = $&pass_mv"
+echo "total_mv = $&total_mv"
+.endc
+.end
