@@ -9,7 +9,7 @@ T {Bias convention: pfet_01v8 W=2 L=2 on PB (source VIN) and nfet_01v8 W=1 L=2 o
 T {The core draws 2 x 2.37 uA at tt. Running, the start-up carries no current: X is low, XB cuts the replica's} -400 -512 0 0 0.2 0.2 {}
 T {supply and both injectors, and the MN1 replica holds X low. A dead bias (PB high, NB low) re-arms X through MSQ/MSR,} -400 -488 0 0 0.2 0.2 {}
 T {so zero current is no DC solution. ENB_I high (power-down) turns both injectors off and MXA holds X high.} -400 -464 0 0 0.2 0.2 {}
-T {Start-up: the NB injector (MJ) raises NB until the replica pair (MN2 and MN1 copies at 0.4 scale, 2.5 R) says NB has} -400 -440 0 0 0.2 0.2 {}
+T {Start-up: the NB injector (MJ) raises NB until the replica pair (full-scale MN2 and MN1 copies, R) says NB has} -400 -440 0 0 0.2 0.2 {}
 T {reached its running level; meanwhile the PB servo (MYP/MYN) pulls PB down (MI2) while PB lags NB.} -400 -416 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -200 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -380 -170 0 0 {name=p2 lab=VSS}
@@ -325,7 +325,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 280 0 0 {name=MRP
 L=2
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -339,12 +339,12 @@ C {devices/lab_pin.sym} 540 250 0 1 {name=l67 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l68 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 540 310 0 1 {name=l69 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 540 280 0 1 {name=l70 sig_type=std_logic lab=VIN}
-T {diode of the MN2 replica current} 500 325 0 0 0.15 0.15 {}
+T {diode of the MN2 replica current, 2 PB units for 2.37 uA} 500 325 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 280 0 0 {name=MRQ
 L=2
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -363,7 +363,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1360 280 0 0 {name=MR2A
 L=2
 W=1
 nf=1
-mult=8
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -377,12 +377,12 @@ C {devices/lab_pin.sym} 1380 250 0 1 {name=l75 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 1340 280 0 0 {name=l76 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1380 310 0 1 {name=l77 sig_type=std_logic lab=Q2}
 C {devices/lab_pin.sym} 1380 280 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {replica of MN2 at 0.4 scale (8 units a half)} 1340 325 0 0 0.15 0.15 {}
+T {replica of MN2 at full scale (20 units a half): its current charges X fast enough against the wiring} 1340 325 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 280 0 0 {name=MR2B
 L=2
 W=1
 nf=1
-mult=8
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -405,48 +405,21 @@ mult=1}
 C {devices/lab_pin.sym} 2200 250 0 1 {name=l83 sig_type=std_logic lab=QS}
 C {devices/lab_pin.sym} 2200 310 0 1 {name=l84 sig_type=std_logic lab=Q3}
 C {devices/lab_pin.sym} 2180 280 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {replica resistor: 5 core segments (2.5 R)} 2180 325 0 0 0.15 0.15 {}
+T {replica resistor: 2 core segments (R), as R1 + R2} 2180 325 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 100 440 0 0 {name=RR2
 L=29.9
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 410 0 1 {name=l86 sig_type=std_logic lab=Q3}
-C {devices/lab_pin.sym} 100 470 0 1 {name=l87 sig_type=std_logic lab=Q4}
+C {devices/lab_pin.sym} 100 470 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 440 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {replica resistor} 80 485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 520 440 0 0 {name=RR3
-L=29.9
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 520 410 0 1 {name=l89 sig_type=std_logic lab=Q4}
-C {devices/lab_pin.sym} 520 470 0 1 {name=l90 sig_type=std_logic lab=Q5}
-C {devices/lab_pin.sym} 500 440 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {replica resistor} 500 485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 940 440 0 0 {name=RR4
-L=29.9
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 940 410 0 1 {name=l92 sig_type=std_logic lab=Q5}
-C {devices/lab_pin.sym} 940 470 0 1 {name=l93 sig_type=std_logic lab=Q6}
-C {devices/lab_pin.sym} 920 440 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {replica resistor} 920 485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1360 440 0 0 {name=RR5
-L=29.9
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1360 410 0 1 {name=l95 sig_type=std_logic lab=Q6}
-C {devices/lab_pin.sym} 1360 470 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1340 440 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {replica resistor} 1340 485 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 440 0 0 {name=MR1A
 L=2
 W=1
 nf=1
-mult=2
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -460,12 +433,12 @@ C {devices/lab_pin.sym} 1800 410 0 1 {name=l98 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1760 440 0 0 {name=l99 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1800 470 0 1 {name=l100 sig_type=std_logic lab=Q1}
 C {devices/lab_pin.sym} 1800 440 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {replica of MN1 at 0.4 scale: X falls once NB reaches its running level} 1760 485 0 0 0.15 0.15 {}
+T {replica of MN1 at full scale (5 units): X falls once NB reaches its running level} 1760 485 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 440 0 0 {name=MR1B
 L=2
 W=1.08
 nf=1
-mult=2
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -500,7 +473,7 @@ C {devices/lab_pin.sym} 120 630 0 1 {name=l108 sig_type=std_logic lab=J1}
 C {devices/lab_pin.sym} 120 600 0 1 {name=l109 sig_type=std_logic lab=VIN}
 T {NB injector's enable (off in power-down)} 80 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MJ
-L=1
+L=1.5
 W=0.42
 nf=1
 mult=1
@@ -517,12 +490,12 @@ C {devices/lab_pin.sym} 540 570 0 1 {name=l110 sig_type=std_logic lab=J1}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l111 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l112 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l113 sig_type=std_logic lab=VIN}
-T {NB injector while X is high: 10 uA at tt (5 uA ss_cold, 15 uA ff_hot)} 500 645 0 0 0.15 0.15 {}
+T {NB injector while X is high; L = 1.5 keeps NB slow enough that it overshoots little while X falls} 500 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 600 0 0 {name=MYP
 L=2
 W=2
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -536,12 +509,12 @@ C {devices/lab_pin.sym} 960 570 0 1 {name=l114 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l115 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 960 630 0 1 {name=l116 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 960 600 0 1 {name=l117 sig_type=std_logic lab=VIN}
-T {PB servo: 2 PB units} 920 645 0 0 0.15 0.15 {}
+T {PB servo: 8 PB units, so that Y rises within a few ns once PB reaches NB (less PB dip)} 920 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 600 0 0 {name=MYN
 L=2
 W=1
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -555,7 +528,7 @@ C {devices/lab_pin.sym} 1380 570 0 1 {name=l118 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1340 600 0 0 {name=l119 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1380 630 0 1 {name=l120 sig_type=std_logic lab=Y1}
 C {devices/lab_pin.sym} 1380 600 0 1 {name=l121 sig_type=std_logic lab=VSS}
-T {PB servo: 2 NB units; Y falls while PB lags NB} 1340 645 0 0 0.15 0.15 {}
+T {PB servo: 8 NB units; Y falls while PB lags NB} 1340 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 600 0 0 {name=MYS
 L=0.5
 W=1
@@ -652,7 +625,7 @@ C {devices/lab_pin.sym} 960 790 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 760 0 1 {name=l141 sig_type=std_logic lab=VSS}
 T {Y inverter} 920 805 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 760 0 0 {name=MI2
-L=0.5
+L=1
 W=1
 nf=1
 mult=1
@@ -669,7 +642,7 @@ C {devices/lab_pin.sym} 1380 730 0 1 {name=l142 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1340 760 0 0 {name=l143 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1380 790 0 1 {name=l144 sig_type=std_logic lab=I2}
 C {devices/lab_pin.sym} 1380 760 0 1 {name=l145 sig_type=std_logic lab=VSS}
-T {PB pull-down while YB is high (up to 0.15 mA at tt)} 1340 805 0 0 0.15 0.15 {}
+T {PB pull-down while YB is high; L = 1 limits the PB dip while Y, behind its wiring, rises} 1340 805 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 760 0 0 {name=MIS2
 L=0.5
 W=2

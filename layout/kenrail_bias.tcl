@@ -13,6 +13,7 @@ set pfets {}
 set nrow1 {}
 set nrow2 {}
 set nrow3 {}
+set nrow4 {}
 set res {}
 
 proc units {list name kind w l d g s m} {
@@ -21,17 +22,23 @@ proc units {list name kind w l d g s m} {
 }
 
 # PB diode and its copy, then the start-up pfets
+# The start-up's fast nets (X, Y and their inverses) are placed at the row's right end, next to the
+# metal4 columns, to keep their wiring short. Their capacitance sets the start-up's timing.
 units pfets MP3A p 2 2 M3 PB VIN 5
 units pfets MP3B p 2 2 PB PB M3 5
 units pfets MP4A p 2 2 M4 PB VIN 5
 units pfets MP4B p 2 2 NB PB M4 5
-units pfets MYP p 2 2 Y PB VIN 2
 foreach {n k w l d g s} {
-    MEP p 0.42 0.5 ENL ENB_I VIN   MIP p 0.42 0.5 XB X VIN   MSR pl 0.42 1 X NB A2
-    MSS p 1 0.5 A1 XB VIN          MRP p 2 2 RP RP A1        MRQ p 2 2 X RP A1
-    MJS p 2 0.5 J1 ENB_I VIN       MJ p 0.42 1 NB XB J1      MYH p 0.42 0.5 Y X VIN
-    MYIP p 0.42 0.5 YB Y VIN       MXA p 2 0.5 X ENL VIN
+    MJS p 2 0.5 J1 ENB_I VIN       MJ p 0.42 1.5 NB XB J1      MSS p 1 0.5 A1 XB VIN
+    MEP p 0.42 0.5 ENL ENB_I VIN
 } { units pfets $n $k $w $l $d $g $s 1 }
+units pfets MRP p 2 2 RP RP A1 2
+units pfets MYP p 2 2 Y PB VIN 8
+foreach {n k w l d g s} {
+    MYIP p 0.42 0.5 YB Y VIN       MYH p 0.42 0.5 Y X VIN    MIP p 0.42 0.5 XB X VIN
+    MXA p 2 0.5 X ENL VIN          MSR pl 0.42 1 X NB A2
+} { units pfets $n $k $w $l $d $g $s 1 }
+units pfets MRQ p 2 2 X RP A1 2
 
 # multiplier pair interleaved 1:4 (upper halves in row 1, lower halves in row 2)
 for {set j 0} {$j < 5} {incr j} {
@@ -47,20 +54,23 @@ for {set j 0} {$j < 5} {incr j} {
     }
 }
 
-# replica comparator and start-up nfets
-units nrow3 MR2A n 1 2 RP NB Q2 8
-units nrow3 MR2B n 1 2 Q2 NB QS 8
-units nrow3 MR1A n 1 2 X NB Q1 2
-units nrow3 MR1B n 1.08 2 Q1 NB VSS 2
-units nrow3 MYN n 1 2 Y NB Y1 2
+# replica comparator (its MN2 copy in a row of its own) and start-up nfets
+units nrow4 MR2B n 1 2 Q2 NB QS 20
+units nrow4 MR2A n 1 2 RP NB Q2 20
 foreach {n k w l d g s} {
-    MEN n 2 0.5 ENL ENB_I VSS      MIN n 0.42 0.5 XB X VSS    MSQ nl 0.42 1 VIN PB A2
-    MYS n 1 0.5 Y1 X VSS           MYR n 0.42 0.5 Y ENB_I VSS MYIN n 0.42 0.5 YB Y VSS
-    MI2 n 1 0.5 PB YB I2           MIS2 n 2 0.5 I2 ENL VSS
+    MEN n 2 0.5 ENL ENB_I VSS      MIS2 n 2 0.5 I2 ENL VSS    MSQ nl 0.42 1 VIN PB A2
 } { units nrow3 $n $k $w $l $d $g $s 1 }
+units nrow3 MR1B n 1.08 2 Q1 NB VSS 5
+units nrow3 MR1A n 1 2 X NB Q1 5
+foreach {n k w l d g s} {
+    MIN n 0.42 0.5 XB X VSS        MI2 n 1 1 PB YB I2       MYIN n 0.42 0.5 YB Y VSS
+    MYS n 1 0.5 Y1 X VSS
+} { units nrow3 $n $k $w $l $d $g $s 1 }
+units nrow3 MYN n 1 2 Y NB Y1 8
+units nrow3 MYR n 0.42 0.5 Y ENB_I VSS 1
 
 # core and replica resistors, one 29.9 um segment each
-foreach {n a b} {R1 R12 RS R2 VSS R12 RR1 Q3 QS RR2 Q4 Q3 RR3 Q5 Q4 RR4 Q6 Q5 RR5 VSS Q6} {
+foreach {n a b} {R1 R12 RS R2 VSS R12 RR1 Q3 QS RR2 VSS Q3} {
     lappend res [list $n r 0.69 29.9 $a {} $b]
 }
 
@@ -128,8 +138,8 @@ set nets {}
 set taps {}
 
 # Place a row of units at height y; each pin goes up on metal2 to its net's metal3 track
-proc row {units y} {
-    global pitch track nets taps rowtracks
+proc row {units y x0} {
+    global pitch track nets taps rowtracks spans
     set types {p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8
                nl sky130_fd_pr__nfet_01v8_lvt r sky130_fd_pr__res_high_po_0p69}
     set rownets {}
@@ -138,7 +148,7 @@ proc row {units y} {
     }
     set top [expr {$y + 18.0}]
     if {[lindex $units 0 1] ne "r"} { set top [expr {$y + 2.2}] }
-    set x 0.0
+    set x $x0
     set stubs {}
     foreach u $units {
         lassign $u name kind w l d g s
@@ -166,14 +176,14 @@ proc row {units y} {
         }
         set x [expr {$x + $pitch}]
     }
-    set right $x
     set k 0
     foreach net $rownets {
         set ty [expr {$top + $k * $track}]
         set known {}
         if {[dict exists $rowtracks $net]} { set known [dict get $rowtracks $net] }
         dict set rowtracks $net [lappend known $ty]
-        rect metal3 -2.5 [expr {$ty - 0.2}] [expr {$right - 2.0}] [expr {$ty + 0.2}]
+        set left [tcl::mathfunc::min {*}[lmap st $stubs {expr {[lindex $st 2] eq $net ? [lindex $st 0] : 1e9}}]]
+        lappend spans [list $net $ty $left]
         incr k
     }
     foreach st $stubs {
@@ -188,25 +198,36 @@ proc row {units y} {
 }
 
 set rowtracks {}
+set spans {}
+
+# rows end together at the right, beside the columns
+set units [tcl::mathfunc::max {*}[lmap list [list $pfets $nrow1 $nrow2 $nrow3 $nrow4] {llength $list}]]
+proc start {list} { global units pitch; expr {($units - [llength $list]) * $pitch} }
 set y 0.0
-set y [expr {[row $nrow2 $y] + 3.0}]
-set y [expr {[row $nrow1 $y] + 3.0}]
-set y [expr {[row $nrow3 $y] + 3.0}]
+set y [expr {[row $nrow2 $y [start $nrow2]] + 3.0}]
+set y [expr {[row $nrow1 $y [start $nrow1]] + 3.0}]
+set y [expr {[row $nrow4 $y [start $nrow4]] + 3.0}]
+set y [expr {[row $nrow3 $y [start $nrow3]] + 3.0}]
 set pstart $y
-set y [expr {[row $pfets [expr {$y + 1.5}]] + 3.0}]
-set y [row $res [expr {$y + 17.0}]]
+set y [expr {[row $pfets [expr {$y + 1.5}] [start $pfets]] + 3.0}]
+set y [row $res [expr {$y + 17.0}] [start $res]]
 
 # one nwell over the pfet row joins the pfets' wells and guard rings
-rect nwell -2.3 [expr {$pstart - 0.5}] [expr {[llength $pfets] * $pitch - 2.3}] [expr {$pstart + 3.5}]
+rect nwell [expr {[start $pfets] - 2.3}] [expr {$pstart - 0.5}] [expr {$units * $pitch - 2.3}] [expr {$pstart + 3.5}]
 
 # metal4 column for each net at the right, joining its tracks in every row
-set xc [expr {[llength $pfets] * $pitch + 2.0}]
+# The start-up's nets take the columns nearest the rows.
+set first {Y YB X XB Y1 I2 ENL A2 A1 RP J1 Q1}
+set nets [concat [lmap n $first {expr {$n in $nets ? $n : [continue]}}] [lmap n $nets {expr {$n in $first ? [continue] : $n}}]]
+set xc [expr {$units * $pitch + 0.5}]
 foreach net $nets {
     set ys [dict get $rowtracks $net]
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
-    foreach ty $ys {
-        rect metal3 0 [expr {$ty - 0.2}] [expr {$xc + 0.25}] [expr {$ty + 0.2}]
+    foreach span $spans {
+        lassign $span name ty left
+        if {$name ne $net} { continue }
+        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$xc + 0.25}] [expr {$ty + 0.2}]
         via3 $xc $ty
     }
     rect metal4 [expr {$xc - 0.25}] [expr {$lo - 0.25}] [expr {$xc + 0.25}] [expr {$hi + 0.25}]
