@@ -230,14 +230,14 @@ C {devices/lab_pin.sym} 940 170 0 0 {name=l48 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 940 230 0 0 {name=l49 sig_type=std_logic lab=ND}
 T {damper 1.0 pF} 920 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1360 200 0 0 {name=RD
-L=86
+L=21.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1360 170 0 1 {name=l50 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 1360 230 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {damper 40 kohm: 20 kohm left the ff_hot wake ringing} 1340 245 0 0 0.15 0.15 {}
+T {damper 10 kohm: 40 kohm let the drawn core oscillate near 37 MHz at 5 mA} 1340 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MBOS
 L=2
 W=2

@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 120 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {self-cascode top, output side} 80 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M5
 L=1
-W=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,12 +169,12 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=l29 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l30 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l31 sig_type=std_logic lab=X5}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {stage 2, 32 uA; 16 uA let the wake fall into a 7 MHz limit cycle} 500 45 0 0 0.15 0.15 {}
+T {stage 2, 32 uA (16 uA: wake limit cycle); W 8 (16: drawn core rang at 37 MHz)} 500 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=M5L
 L=2
 W=1
 nf=1
-mult=64
+mult=72
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 960 -30 0 1 {name=l33 sig_type=std_logic lab=X5}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l34 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {bounded pull-down: 64 NB units, twice the stage-2 current} 920 45 0 0 0.15 0.15 {}
+T {bounded pull-down, 72 NB units: 64 starve M1 at ff_hot, 80 ring at 100 ns edges} 920 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=M6
 L=2
 W=2

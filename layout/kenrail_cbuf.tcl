@@ -37,8 +37,8 @@ set bias_devices {
 # set resistors (total length split into equal series segments) and capacitors
 set res_inner_l 11
 set res_inner_segments 1
-set res_damper_l 86
-set res_damper_segments 4
+set res_damper_l 21.5
+set res_damper_segments 1
 set res_bias_l 230
 set res_bias_segments 10
 set cap_inner 25.6
@@ -384,8 +384,9 @@ foreach {inst kind w l nf drain source gate style} $bias_devices {
 }
 
 # place the damper and the inner buffer's resistor side by side, then the bias resistors
+# Raise xri by 3 um so that its foot line (SID) clears the damper's (VSS).
 lassign [resistor xrd 0p69 $column_x $y $res_damper_l $res_damper_segments ND VSS] right top
-lassign [resistor xri 0p69 [expr {$right + $gap}] $y $res_inner_l $res_inner_segments SI SID] right inner_top
+lassign [resistor xri 0p69 [expr {$right + $gap}] [expr {$y + 3}] $res_inner_l $res_inner_segments SI SID] right inner_top
 set y [expr {max($top, $inner_top) + $gap}]
 lappend gaps [expr {$y - $gap / 2.0}]
 

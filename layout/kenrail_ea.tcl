@@ -16,10 +16,10 @@ set mirror_top_w 2
 set mirror_top_l 1
 set cs_w 4
 set cs_l 1
-set cs_n 4
+set cs_n 2
 set sink_w 1
 set sink_l 2
-set sink_n 16
+set sink_n 18
 set sink_rows 4
 set park_w 1
 set park_l 0.15
