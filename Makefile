@@ -1,10 +1,4 @@
-# kenrail build and test targets.
-# netlist: xschem writes each leaf cell's SPICE subcircuit into build/netlist.
-# layout:  Magic scripts in layout/ write each drawn cell's GDS into build/layout.
-# pictures: a PNG of each drawn cell for the documents.
-# crossings: each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md.
-# sim:     the wake-up bench at the typical corner (the main job).
-# test:    pytest on the project's measurements, then signoff on every configuration.
+# kenrail build and test
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -17,6 +11,7 @@ PYTHON     ?= python3
 
 .PHONY: netlist layout pictures crossings sim test pytest signoff clean
 
+# leaf-cell netlists from the schematics
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, so make it first.
@@ -30,6 +25,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(wildcard layout/*.tcl)
 
+# drawn cells into build/layout
 layout:
 	@mkdir -p build/layout
 	@set -e; for s in $(LAYOUTS); do \
@@ -62,12 +58,15 @@ crossings: netlist layout
 	done; \
 	cp build/crossings/table.md doc/crossings.md
 
+# main job: the wake bench at tt
 sim: netlist
 	signoff sim signoff/kenrail.toml wake --corner tt
 
+# measurement tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff run on every configuration; anything but PASS or OPEN stops
 signoff: netlist layout
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

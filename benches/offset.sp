@@ -347,7 +347,7 @@ end
 
 set gi = 5
 set rw = 0.69
-foreach d xbias.xr1 xbias.xr2 xbias.xrr1 xbias.xrr2 xbias.xrr3 xbias.xrr4 xbias.xrr5
+foreach d xbias.xr1 xbias.xr2 xbias.xrr1 xbias.xrr2
   setplot const
   let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
   let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]

@@ -1,28 +1,163 @@
-Second review of the plan: cases that held
-==========================================
+kenrail design review table
+===========================
 
-Two cases were raised by reading the plan and the specification, before any circuit existed.
-Both were reproduced in simulation on the first transistor-level circuit and both held; each is
-now kept as a check in the project's own configuration (signoff/kenrail.toml).
+Every finding of the design reviews: R1 to R10 on the plan, S1 and S2 from the second review of
+the plan, C1 to C10 on the first transistor-level circuit, A1 to A4 on the revised plan (kenrail
+design review, all four parts). "Test or run" names what covers the finding today; its result is
+read off the run named in the README's results table (the whole ``signoff run`` of each
+configuration, 2026-12-25), unless the line names another run.
 
-1. The loop through Co goes unstable as the load grows
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 30
 
-The second pole Co.gm3/(Ci.CL) rises with the pass device's transconductance, from about 1.5 mS
-at 50 uA to some 30 mS at 5 mA, and passes the speed of the inner loop and of the N1M mirror that
-the outer buffer's signal must cross. With the plan's fixed buffer currents (5 uA inner, 20 uA
-outer, Ci 1 pF, Co 3 pF) the regulator oscillated at 1 mA and 5 mA in transient (10 to 18 MHz).
-Fix in the circuit: the buffer currents follow the load (NG-sensing pfets, filtered, limited,
-added to each return source and its replica in one ratio), and Co/Ci was lowered to 1.65. Kept
-as: the loop bench's ringing check at all four loads (row loop_ring), and the step bench's
-ringing check after both edges.
-
-2. The phase-margin break cannot see an unstable local loop
------------------------------------------------------------
-
-Breaking the loop between FBD and FBG leaves the loops through Ci and Co closed. In the first
-circuit the break read 85 to 91 deg at 1 mA and 5 mA while the regulator oscillated, and the DC
-rows (.op, .dc) passed. Fix in the measurement: the loop bench also steps the load by 10% in
-10 ns on the closed loop and its post script voids the run, phase margin included, unless VOUT is
-within 2 mV peak to peak 8 to 11 us after the step; the step bench voids its run unless each hold
-ends within 5 mV peak to peak. Kept as: row loop_ring, and the ringing figures of the step bench.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result today
+   * - R1
+     - The loop bench broke the loop at the pair's gate and hid the feedback node's pole (pm at
+       every corner and load).
+     - breaks pm
+     - kenrail_loop splits FBD and FBG; Tian's double injection between them.
+     - Bench ``loop``, row pm, four loads, three corners, extracted core: met (pm 47.5 to 78.7 deg, worst ff_hot at 50 uA, and no run voided by the ringing check).
+   * - R2
+     - The offset budget weighted the buffers' currents wrongly and left out the bias ratio
+       (vout_sigma).
+     - breaks vout_sigma
+     - Budget recounted; equal buffer currents so that common errors cancel (see C3).
+     - Bench ``mc``, rows vout_sigma and vout_sigma_5ma, and bench ``offset`` of the core
+       configuration: missed, 26.3 mV at 1 mA and at 5 mA against 10 mV; the offset bench gives 24.9 mV, 23.5 mV of it from the buffers' sources and sinks (pending, with the breakdown in the design notes).
+   * - R3
+     - A beta multiplier's zero-current solution, left alone by an edge-triggered start-up,
+       would give .op benches a dead bias.
+     - breaks every .op row
+     - Level-sensing start-up; every .op deck prints the bias current and voids its run below
+       half of it.
+     - Benches dc, loop, mc, psrr, cbuf and sat at three corners: no run voided (bias monitor
+       0.80 to 1.46 uA a unit).
+   * - R4
+     - Compensation plates and N1 floated in power-down, so a re-wake overshot.
+     - breaks wake
+     - The core cells park N1, N1M, SI, SO, SID and every gate line.
+     - Bench ``wake``, re-wake after the 5 mA frame, rows wake and wake_overshoot: met, overshoot at most 13.3 mV (ff_hot) and wake at most 2.15 us (ss_cold) on both wakes.
+   * - R5
+     - The wake bench never made the re-wake that it named (both wakes from 0 V).
+     - hides faults
+     - Frame sequence: wake from full decay, 5 mA frame, 10 us off with the bank off, re-wake.
+     - Bench ``wake``: both wakes judged at three corners.
+   * - R6
+     - The bias start-up bench passed a start-up that never releases; fast ramps hid failures.
+     - hides faults
+     - Rows startup_pct (at most 1 %) and ibias_ratio (at least 0.5); 100 us VIN ramp timed
+       from 1.62 V.
+     - Bench ``bias_start`` (whole regulator) and kenrail_bias's own bench: bias_start at most 0.79 us (ss_cold), startup_pct at most 0.41 %, ibias_ratio 0.77 to 1.34; the drawn bias's own row 0.79 us.
+   * - R7
+     - Supply rejection near 29 dB by construction (psrr, stretch).
+     - costs margin
+     - Smaller Ci, cascoded sources.
+     - Bench ``psrr`` at 5 mA (stretch row): stretch row missed, 22.4 dB (ss_cold) to 25.3 dB.
+   * - R8
+     - The wake budget left out slewing (wake at ss_cold).
+     - costs margin
+     - Budget per phase at ss_cold; bias start designed for 0.4 us.
+     - Benches ``wake`` and ``bias_start`` at ss_cold: wake 2.15 us at ss_cold (limit 3 us, stretch 1.5 us missed there), bias start 0.79 us.
+   * - R9
+     - The inner loop's damping was left open; the reference thesis was cited backwards.
+     - hides faults
+     - Citation corrected; gm_i set by the inner CG's degeneration.
+     - Bench ``cbuf`` prints inner_peak_db; ``loop`` and the ringing rows judge the result:
+       inner_peak_db 5.3 (tt), 8.3 (ss_cold) and 7.4 dB (ff_hot) on the schematic core; every ringing row met on the extracted core.
+   * - R10
+     - 12 uA and 3 uA buffers gave only about 4 in gm_o/gm_i.
+     - breaks a budget
+     - Equal currents, outer CG in weak inversion, inner CG degenerated.
+     - kenrail_cbuf's own bench, row cbuf_gm_ratio (at least 5), extracted: 5.96 (tt), 6.88
+       (ss_cold), 5.0002 (ff_hot).
+   * - S1
+     - The loop through Co goes unstable as the load grows (second plan review).
+     - breaks stability
+     - Fixed buffer currents sized for 5 mA and the damper on N1 (second circuit).
+     - Row loop_ring (loop bench, four loads) and the step and step_fast ringing rows: loop_ring at most 3e-7 mV at all four loads, ring ratio at most 0.27 after 1 us edges and 0.499 after 100 ns edges (ff_hot, at the limit).
+   * - S2
+     - A phase margin at the FBD/FBG break cannot see an unstable local loop.
+     - hides faults
+     - The loop bench voids pm unless VOUT rings out after a 10% step; ringing rows on every
+       wake and load edge.
+     - Rows loop_ring, wake_ring, step_ring_growth, step_fast_ring and their counts.
+   * - C1
+     - Every wake was a 20 MHz burst (418 mV overshoot at tt).
+     - breaks the wake rows' meaning
+     - Fixed buffer currents, damper on N1, stage 2 at 32 uA.
+     - Bench ``wake``, rows wake_overshoot (at most 60 mV), wake_ring and wake_ring_count:
+       overshoot at most 13.3 mV, ring ratio 0, at most 2 turning points.
+   * - C2
+     - The 50 uA to 5 mA step grew into a 25 MHz burst.
+     - hides an instability
+     - As C1.
+     - Benches ``step`` and ``step_fast`` (100 ns edges), rows step_ring_growth, step_fast_ring
+       and their counts: ring ratio at most 0.27 (1 us edges) and 0.499 (100 ns edges, ff_hot), at most 5 turning points. On the extracted core before the damper went to 10 kohm, 5 mA oscillated near 37 MHz (design notes).
+   * - C3
+     - VOUT sigma 65 mV from the buffers' ratioed replicas and the NG-sense sources.
+     - breaks vout_sigma
+     - Replicas and sense sources removed; equal buffer currents from repeated bias units.
+       The units are smaller than the plan's 800 um² (design notes), so the row is still missed.
+     - Benches ``mc`` (1 mA and 5 mA, 30 samples) and ``offset``: 26.3 mV at 1 mA and at 5 mA against 10 mV; the offset bench gives 24.9 mV, 23.5 mV of it from the buffers' sources and sinks.
+   * - C4
+     - A short EN low pulse left the bias dead with VOUT at 0 V.
+     - breaks the product
+     - The start-up is armed in power-down (MXA), whatever the pulse's width.
+     - Bench ``enpulse`` (2 ns to 10 us at 1 mA, row en_pulse) and row en_pulse_restart:
+       recovery at most 2.05 us (ss_cold, limit 3 us), bias restart at most 0.98 us (ss_cold, limit 1 us).
+   * - C5
+     - Stage-1 tail 8 mV over VDSAT at ss_cold, inner sink cascodes 19 mV.
+     - costs margin
+     - Stacks re-sized; inner gate bias set for ff_hot and ss_cold alike.
+     - Bench ``sat`` of the core configuration, row sat_core (17 devices, three loads, three
+       corners): least 53.7 mV (M1, ff_hot, 5 mA).
+   * - C6
+     - NBL, NBI and X5 had no DC path in power-down.
+     - cosmetic
+     - Those nets are gone; every remaining gate line is parked.
+     - Bench ``pd`` (row ipd) and the wake bench's start from power-down.
+   * - C7
+     - Transient benches used the trapezoidal rule at a 5 ns step.
+     - hides faults
+     - Gear integration, maximum step 1 ns or less, in every transient deck.
+     - The decks themselves (wake, step, step_fast, enpulse, iq, pd, bias_start).
+   * - C8
+     - Ideal wire-load capacitors inside cells to be drawn; LVS refuses them.
+     - blocks layout
+     - Removed from the leaf cells; the drawn cells' extraction stands in for them.
+     - LVS of kenrail_ea, kenrail_cbuf and kenrail_bias in their own configurations: match.
+   * - C9
+     - Irregular core cells were typed out by a schematic writer; review tables in two folders.
+     - style
+     - The .sch files are the sources, edited in xschem; one doc/ folder.
+     - Reading cells/ and doc/: only the 100 pF bank keeps its script.
+   * - C10
+     - Documents claimed more than was run.
+     - honesty
+     - Each document says what was run; the fault patches' headers say what the run judges.
+     - Reading README, this table, the design notes and tests/faults/.
+   * - A1
+     - Phase margin at 50 uA, ff_hot, under the row with the planned stage 1.
+     - breaks pm
+     - gm1 about 29 uS at tt; Co 1.9 pF.
+     - Bench ``loop`` at ff_hot, 50 uA: 47.5 deg, under the hoped 50 deg.
+   * - A2
+     - The capacitor budget broke the ccomp row at ss_cold.
+     - breaks ccomp
+     - 4.25 pF nominal (Ci 1.35, Co 1.9, damper 1.0 pF).
+     - Bench ``cbuf`` of the core configuration, row ccomp at ss_cold: 4.69 pF.
+   * - A3
+     - The inner buffer did not fit under N1.
+     - breaks saturation
+     - Inner CG degenerated (RI), its gate bias set low enough for ff_hot.
+     - Row sat_core, as C5.
+   * - A4
+     - gm_o of 0.8 mS at 30 uA is not available at ff_hot.
+     - small
+     - 33 uA; gm_o stated at ff_hot.
+     - Row cbuf_gm_ratio at ff_hot: 5.0002, as R10.

@@ -2,86 +2,146 @@
 
 kenrail is a capacitor-less 1.2 V low-dropout regulator on SKY130 1.8 V devices for the column
 bank of an image-sensor readout chip. The bank is powered down between frames, so kenrail is woken
-by EN every frame and must bring VOUT back within 12 mV in 3 us, bias start-up from zero included.
-It takes VIN from 1.62 to 1.98 V and a 0.6 V reference, and drives 50 uA to 5 mA into 100 pF of
-on-chip MIM capacitance. Three gain stages are compensated by reverse nested Miller through two
-common-gate current buffers (Ci from the pass gate, Co from VOUT) with 4.3 pF in all at typical; the buffers'
-currents follow the load, which keeps the loop through Co damped from 50 uA to 5 mA.
+by EN every frame and must bring VOUT within 12 mV of its final value in 3 us, bias start-up from
+zero included. It takes VIN from 1.62 to 1.98 V and a 0.6 V reference, and drives 50 uA to 5 mA
+into 100 pF of on-chip MIM capacitance.
 
-This is the first transistor-level circuit: schematic only, no layout and no model yet (see
-signoff/pending).
+Three gain stages are compensated by reverse nested Miller through two common-gate current
+buffers: Ci from the pass gate NG into the inner buffer, whose drain is N1, and Co from VOUT into
+the outer buffer, whose drain is N1M. Both buffers carry the same fixed current (33 PB units in,
+31 NB units out), so an error common to the two cancels through the stage-1 mirror. A series RC
+damper (1.0 pF, 10 kohm) on N1 damps the inner loop. The compensation totals 4.25 pF at typical.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VIN | supply | 1.62 to 1.98 V |
+| VOUT | output | 1.2 V, 50 uA to 5 mA, 100 pF on chip (kenrail_cout) |
+| VREF | input | 0.6 V reference |
+| EN | input | high: regulate; low: power-down, under 1 uA |
+| VSS | ground | |
 
 ## Block diagram
 
 ```
- VIN ──┬───────────────┬──────────────────────┬───────────────────────┐
- EN ─► kenrail_pd ─ EN_I, ENB_I ─► (clamp NG to VIN, park PB/NB; core cells park N1, N1M, SI, SO)
-    kenrail_bias ─PB,NB─► kenrail_ea ─────────NG────────────► kenrail_pass ─┬─► VOUT
-                          stage 1: VREF,FBG ─► N1, N1M          pfet_01v8    │
-                          stage 2: N1 ─► NG (inverting)         res_high_po ─┴─► FBD
-                               ▲  ▲                                          │
+ VIN ──┬────────────────┬───────────────────────┬────────────────────────┐
+ EN ─► kenrail_pd ─ EN_I, ENB_I ─► (clamp NG to VIN, park PB and NB; the core parks its inner nets)
+    kenrail_bias ─PB,NB─► kenrail_ea ──────────NG─────────────► kenrail_pass ─┬─► VOUT
+                          stage 1: VREF, FBG ─► N1, N1M            pfet_01v8    │
+                          stage 2: N1 ─► NG (inverting)            res_high_po ─┴─► FB
+                               ▲  ▲                                            │
                                │  └─ kenrail_cbuf: inner CG (source SI) ◄─ Ci ◄─ NG
                                └──── kenrail_cbuf: outer CG (source SO) ◄─ Co ◄─ VOUT
-                                     (buffer currents raised by NG-sensing pfets with the load)
-                                                       kenrail_cout: 100 pF MIM on VOUT
+                                     damper on N1: 1.0 pF + 10 kohm to VSS
+                                                        kenrail_cout: 100 pF MIM on VOUT
 ```
 
-Leaf cells are xschem schematics in cells/ (kenrail_pass is written as a schematic; kenrail_ea
-and kenrail_cbuf are typed out by cells/gen_core_sch.py, kenrail_bias and kenrail_pd by
-cells/gen_bias_pd_sch.py, each from its device tables, and kenrail_cout by
-cells/gen_kenrail_cout.py); the top
-level spice/kenrail.spice is hand-written SPICE; the benches in benches/ are plain ngspice decks;
-kenrail/measure.py holds the phase-margin, settling and deviation measurements.
+The leaf cells are xschem schematics in cells/, with the reason for each size written beside its
+device. Only the regular 100 pF bank (kenrail_cout) is typed out by its script,
+cells/gen_kenrail_cout.py. The top level spice/kenrail.spice is hand-written SPICE. kenrail_ea,
+kenrail_cbuf and kenrail_bias are drawn in Magic by the scripts in layout/, and every
+whole-regulator bench simulates their extraction. kenrail_pd, kenrail_pass and kenrail_cout are
+not drawn yet and are simulated from their schematics. The benches in benches/ are plain ngspice
+decks, and kenrail/measure.py holds the phase-margin, settling, deviation and ringing
+measurements. kenrail has no digital logic: EN is buffered by transistors in kenrail_pd.
+
+## Enable
+
+EN goes through a Schmitt input on VIN. A low pulse on EN either is ignored or powers kenrail down,
+and the bias start-up fires after every pulse whatever its width. The Schmitt input can ignore a low pulse of 2 ns or less: in the bias_start bench the 2 ns pulse is ignored at ss_cold and disturbs the bias briefly at tt, and every pulse of 5 ns or more powers kenrail down and restarts it. The enpulse bench checks
+low pulses of 2 ns to 10 us at 1 mA at every corner, and VOUT is back within 12 mV of its final
+value in at most 2.05 us after each (row en_pulse, at most 3 us).
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads, no layout): the
-`signoff run signoff/kenrail.toml` of 2026-12-24 in the work tree of this commit (its
-spec/table.md), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V,
-85 C). "Worst" is the worst corner and load; rows marked stretch gate nothing. The last rows are
-the project's own (the architecture's budgets and the review's cases). Still open: the mismatch
-row and the model's row (signoff/pending); the verdict of that run was SIGNOFF OPEN once the
-pending list named them.
+Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 on this circuit, with the
+drawn core extracted (capacitance) and kenrail_pd, kenrail_pass and kenrail_cout from their
+schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). signoff prints
+"on the schematic" for every row because three cells are not drawn. Worst is the worst corner and
+load. Stretch rows gate nothing. The rows after the first fifteen are the project's own. Its verdict
+was SIGNOFF OPEN: every row it missed is in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| VOUT at 1 mA, typical corner | at least 1.188, at most 1.212 | 1.2069 | V | tt iload=0.001 | 1.2069 | 1.2069 | met on the schematic |
-| VOUT from 50 uA to 5 mA, every corner | at least 1.164, at most 1.236 | 1.213 | V | ff_hot iload=0.005 | 1.2014 | 1.213 | met on the schematic |
-| loop phase margin, 50 uA to 5 mA, 100 pF | at least 45 | 55.981 | deg | ff_hot iload=5e-05 | 55.981 | 82.529 | met on the schematic |
-| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 2.4569 | us | ss_cold iload=0.001 | 1.1802 | 2.4569 | met on the schematic |
-| VOUT dip, load step 50 uA to 5 mA in 1 us | at most 200 | 151.96 | mV | tt | 112.88 | 151.96 | met on the schematic |
-| VOUT peak, load step 5 mA to 50 uA in 1 us | at most 200 | 102.56 | mV | tt | 98.624 | 102.56 | met on the schematic |
-| DC load regulation, 50 uA to 5 mA | at most 20 | 3.464 | mV | ff_hot | 2.246 | 3.464 | met on the schematic |
-| ground current at 50 uA load, load excluded | at most 120 | 62.897 | uA | tt iload=5e-05 | 62.897 | 62.897 | met on the schematic |
-| power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0023571 | uA | tt temp=85 | 0.0023571 | 0.0023571 | met on the schematic |
-| VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 64.993 | mV | tt iload=0.001, sigma of 30 samples | 64.993 | 64.993 | missed on the schematic |
-| bias from zero to within 5% of its final current | at most 1 | 0.3818 | us | tt | 0 | 0.3818 | met on the schematic |
-| model wake-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
-| supply rejection at 100 kHz, 5 mA | at least 30 | 24.636 | dB | ss_cold iload=0.005 | 24.636 | 27.654 | missed on the schematic (stretch) |
-| wake-up within 1.5 us | at most 1.5 | 2.4569 | us | ss_cold iload=0.001 | 1.1802 | 2.4569 | missed on the schematic (stretch) |
-| VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 1.335e-05 | mV | ss_cold iload=0.005 | 0 | 1.335e-05 | met on the schematic |
-| gm of the outer current buffer over the inner one, at 50 uA load | at least 5 | 5.2091 |  | ss_cold iload=5e-05 | 5.2091 | 5.9978 | met on the schematic |
-| total compensation capacitance (Ci, Co, N1 capacitor), as simulated | at most 5 | 4.8334 | pF | ss_cold iload=5e-05 | 3.805 | 4.8334 | met on the schematic |
-| VOUT peak to peak over the last 2 us of the 5 mA hold after the load step up | at most 5 | 1e-07 | mV | ff_hot | 0 | 1e-07 | met on the schematic |
-| VOUT peak to peak over the last 2 us of the 50 uA hold after the load release | at most 5 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| pass device \|VDS\| - \|VDSAT\| at 5 mA | at least 50 | 140.76 | mV | ss_cold | 140.76 | 461.96 | met on the schematic |
-| start-up branch current once running, as a share of the bias | at most 1 | 0.0098304 | % | ss_cold | 0.0001264 | 0.0098304 | met on the schematic |
-| running bias current over its design value | at least 0.5 | 0.7676 |  | ss_cold | 0.7676 | 1.3482 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| VOUT at 1 mA, typical corner | at least 1.188, at most 1.212 | 1.1976 | V | tt iload=0.001 | 1.1976 | 1.1976 | extracted core | met |
+| VOUT from 50 uA to 5 mA, every corner | at least 1.164, at most 1.236 | 1.1914 | V | ff_hot iload=0.005 | 1.1914 | 1.1984 | extracted core | met |
+| loop phase margin, 50 uA to 5 mA, 100 pF | at least 45 | 47.458 | deg | ff_hot iload=5e-05 | 47.458 | 78.655 | extracted core | met |
+| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 2.1519 | us | ss_cold iload=0.001 | 0.80085 | 2.1519 | extracted core | met |
+| VOUT dip, load step 50 uA to 5 mA in 1 us | at most 200 | 143.95 | mV | ff_hot | 97.359 | 143.95 | extracted core | met |
+| VOUT peak, load step 5 mA to 50 uA in 1 us | at most 200 | 87.897 | mV | ff_hot | 81.059 | 87.897 | extracted core | met |
+| DC load regulation, 50 uA to 5 mA | at most 20 | 0.573 | mV | ff_hot | 0.127 | 0.573 | extracted core | met |
+| ground current at 50 uA load, load excluded | at most 120 | 116.3 | uA | tt iload=5e-05 | 116.3 | 116.3 | extracted core | met |
+| power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0020272 | uA | tt temp=85 | 0.0020272 | 0.0020272 | extracted core | met |
+| VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 26.278 | mV | tt iload=0.001, sigma of 30 samples | 26.278 | 26.278 | extracted core | missed, pending |
+| bias from zero to within 5% of its final current | at most 1 | 0.78677 | us | ss_cold | 0 | 0.78677 | extracted core | met |
+| model wake-up time against the transistors | at most 15 |  | % |  |  |  |  | not built, pending |
+| supply rejection at 100 kHz, 5 mA | at least 30 | 22.357 | dB | ss_cold iload=0.005 | 22.357 | 25.267 | extracted core | missed, stretch (gates nothing) |
+| wake-up within 1.5 us | at most 1.5 | 2.1519 | us | ss_cold iload=0.001 | 0.80085 | 2.1519 | extracted core | missed, stretch (gates nothing) |
+| VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 3e-07 | mV | ff_hot iload=5e-05 | 0 | 3e-07 | extracted core | met |
+| VOUT peak above its final value after each wake, 1 mA | at most 60 | 13.341 | mV | ff_hot iload=0.001 | 2.2727e-06 | 13.341 | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT about its final value after each wake (about 1 lasting, above 1 growing) | at most 0.5 | 0 |  | tt iload=0.001 | 0 | 0 | extracted core | met |
+| turning points of VOUT more than 2 mV off its final value after each wake | at most 8 | 2 |  | ff_hot iload=0.001 | 1 | 2 | extracted core | met |
+| VOUT peak to peak over the last 2 us of the 5 mA hold after the load step up | at most 5 | 1e-07 | mV | tt | 1e-07 | 1e-07 | extracted core | met |
+| VOUT peak to peak over the last 2 us of the 50 uA hold after the load release | at most 5 | 1e-07 | mV | tt | 1e-07 | 1e-07 | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT after each 1 us load edge | at most 0.5 | 0.26907 |  | ff_hot | 0 | 0.26907 | extracted core | met |
+| turning points of VOUT more than 2 mV off its final value after each 1 us load edge | at most 8 | 3 |  | tt | 1 | 3 | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT after each 100 ns load edge, 50 uA to 5 mA and back | at most 0.5 | 0.49891 |  | ff_hot | 0.25203 | 0.49891 | extracted core | met |
+| turning points of VOUT more than 2 mV off its final value after each 100 ns load edge | at most 8 | 5 |  | ff_hot | 3 | 5 | extracted core | met |
+| worst recovery of VOUT into 12 mV of final after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 3 | 2.0516 | us | ss_cold | 0.97549 | 2.0516 | extracted core | met |
+| VOUT sigma at 5 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 26.278 | mV | tt iload=0.005, sigma of 30 samples | 26.278 | 26.278 | extracted core | missed, pending |
+| pass device \|VDS\| - \|VDSAT\| at 5 mA | at least 50 | 144.15 | mV | ss_cold | 144.15 | 484.04 | extracted core | met |
+| start-up branch current once running, as a share of the bias | at most 1 | 0.41093 | % | ff_hot | 0.32181 | 0.41093 | extracted core | met |
+| running bias current over its design value | at least 0.5 | 0.76706 |  | ss_cold | 0.76706 | 1.3425 | extracted core | met |
+| bias back within 5% of its running current after EN low pulses of 2 ns to 10 us | at most 1 | 0.98032 | us | ss_cold | 0 | 0.98032 | extracted core | met |
+
+Rows of the core alone come from the other configurations, run the same day. They are read on the
+core's own devices, whose names the extraction does not keep:
+
+| Row | Limit | Worst | Where | View | Run |
+|---|---|---|---|---|---|
+| least saturation margin over 17 core devices, three loads | at least 50 mV | 53.7 mV | | schematic | `signoff run signoff/kenrail_core.toml` |
+| compensation capacitance | at most 5 pF | 4.69 pF | ss_cold | schematic | same |
+| gm_o/gm_i of the buffers | at least 5 | 5.0002 | ff_hot | extracted | `signoff run signoff/kenrail_cbuf.toml` |
+| DC gain of stages 1 and 2 | at least 60 dB | 69.0 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
+| bias start-up on the drawn bias | at most 1 us | 0.79 us | ss_cold | extracted | `signoff run signoff/kenrail_bias.toml` |
+
+Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 26.3 mV against 10 mV. The buffers'
+sources and sinks are too small for it (design notes, Offset by function). The Verilog-A model,
+its hundred frames and the datasheet are not built.
+
+## Layout
+
+| Cell | Size (um, GDS bounding box) | Picture |
+|---|---|---|
+| kenrail_ea | 58.94 x 82.83 | doc/img/kenrail_ea.png |
+| kenrail_cbuf | 70.28 x 241.92 | doc/img/kenrail_cbuf.png |
+| kenrail_bias | 216.65 x 110.13 | doc/img/kenrail_bias.png |
+
+Each cell has its own configuration of kind analog (signoff/kenrail_ea.toml and so on): DRC clean,
+LVS matched and one row on the cell alone from its own bench. The pictures are drawn from the GDS
+by layout/picture.py (`make pictures`).
 
 ## Set-up
 
-kenrail needs ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
-and `signoff`, the project's sign-off tool (`signoff help`). Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, xschem, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
+pytest, and `signoff`, the project's sign-off tool (`signoff help`). Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list.
 
-    make sim     # the main job: the wake-up bench at the typical corner, printing its figures
-    make test    # pytest on the measurements, then signoff run on every configuration in signoff/
+    make netlist     # xschem writes each leaf cell's netlist into build/netlist
+    make layout      # Magic draws kenrail_ea, kenrail_cbuf and kenrail_bias into build/layout
+    make sim         # the main job: the wake-up bench at the typical corner
+    make test        # pytest on the measurements, then signoff run on every configuration
+    make pictures    # the layout pictures in doc/img (needs KLayout's Python module)
+    make crossings   # each block's shortest bench at the crossing corners, into doc/crossings.md
 
-`bash .ci/run` installs what the tests use and runs `make test`, then prints signoff/pending.
+`bash .ci/run` installs what the tests use, runs `make test` and prints signoff/pending.
+`make crossings` is not part of CI.
 
 ## Documents
 
-In docs/ and doc/:
-- kenrail design notes: each design failure met, its cause and its fix; attempts on missed rows.
-- kenrail review table: the design review's findings R1 to R10, each with its test or run.
-- Second review of the plan: cases that held, and where each is checked.
+In doc/:
+- kenrail design notes: each design failure met, its cause and its fix, the offset by function,
+  and the attempts on rows still missed.
+- kenrail design review table: every review finding with its fix and the test or run that covers
+  it today.
+- kenrail at the crossing corners: the crossings run's table.

@@ -1,11 +1,129 @@
 # kenrail design notes
 
-Each design failure met while building the first transistor-level circuit, with its cause and
-its fix. Figures are from ngspice runs at the typical corner (tt, 1.8 V, 27 C) on the schematic,
-unless a line says otherwise; exploration runs used ideal stand-ins for the bias lines, which the
-finished cells replace (the runs that stand behind the released figures are named in README.md).
+Each design failure met while building kenrail, with its cause and its fix. The first circuit
+(load-adaptive buffer currents) was replaced by the second, which has fixed, equal buffer currents
+and a damper on N1, and whose core (kenrail_ea, kenrail_cbuf, kenrail_bias) is drawn. Figures are
+from ngspice runs through `signoff sim` unless a line says otherwise; "extracted" means the drawn
+core's extraction, "schematic" the .sch netlists. The runs behind the released figures are named
+in the README.
 
-## Device models
+## Second circuit and its layout
+
+### Matching and currents
+
+21. **The first cut latched at ss_cold.** Its sources and sinks were long devices (L = 4 and 9)
+    mirrored from the bias cell's L = 2 units, and their ratio to the units moved by about 23 %
+    over the corners, so at ss_cold the sinks took more than the sources gave and N1 and N1M ran
+    to the rail. Fix: every source and sink is the bias cell's own unit repeated (pfet W = 2 L = 2
+    on PB, nfet W = 1 L = 2 on NB): 33 source units against 31 sink units leave 2 uA for the mirror
+    at every corner. The kit's mismatch scales with the square root of W L m, so a unit with m = 33
+    is simulated with its whole area.
+22. **Buffers of 37 and 35 units drew 124 uA of ground current** (row iq, at most 120 uA). Fix:
+    33 and 31 units.
+
+### Stability on the schematic
+
+23. **5 mA oscillated at 14 MHz** with the stage-1 mirror bottoms at W = 4, L = 4: the N1M pole was
+    too slow for the outer buffer's signal. Fix: bottoms W = 8, L = 2 with W = 4, L = 1 self-cascode
+    tops.
+24. **The wake fell into a 7 MHz rail-to-rail limit cycle with stage 2 at 16 uA.** On VOUT's rise,
+    Co's current cut the outer CG off and SO charged high. Fix: stage 2 at 32 uA and Ci 1.35 pF
+    (the plan's 0.9 pF). Clamps on SO were tried and did not help.
+25. **Ci of 1.3 pF, or a damper capacitor of 0.95 pF, left a 38 MHz resonance** in the loop gain that
+    voided the phase margin at ss_cold and 5 mA. Fix: Ci 1.35 pF and 1.0 pF in the damper.
+26. **The inner CG left saturation at ff_hot** (MI 25 mV under VDSAT) while its gate bias came from a
+    replica at MI's own current density (MBI W = 0.57). Fix: MBI W = 1.8 lowers VBI. The least
+    margin over the core's 17 listed devices (row sat_core) is now 53.7 mV (M1, ff_hot, 5 mA) and
+    58.4 mV (MIKC, ss_cold).
+
+### Stability of the drawn core
+
+27. **The drawn core oscillated at about 37 MHz at 5 mA** (tt and ss_cold), although every schematic
+    run was clean. The loop bench's break still read 76 deg, and its ringing check and the step
+    bench voided the runs (VOUT 94 mV peak to peak at tt). Extraction adds 50 to 100 fF to N1, SI
+    and the damper node, and adding 200 fF to any one of them made the schematic oscillate the same
+    way. These nodes close the inner loop through Ci, the inner CG, N1 and stage 2, whose gain
+    between 4 and 15 MHz is about RD gm5 Ci/C(NG), 16 with the 40 kohm damper. Fix: the damper
+    resistor from 40 to 10 kohm and stage 2's device from W = 16 to W = 8 (lower gm5). A higher
+    degeneration RI or a larger Ci or damper capacitor made it worse or did nothing. These trials
+    were run on copies of the extracted netlists with the values edited.
+28. **With stage 2 at W = 8, M1 fell to 44 mV over VDSAT at ff_hot**, because N1 rose with stage 2's
+    gate-source voltage. Fix: the stage-2 pull-down bound from 64 to 72 NB units lowers its drop.
+    80 and 96 units let the 100 ns load edge ring at tt (step_fast ring ratio 0.98 and 1.04), so
+    72 is a compromise. The step_fast ring ratio is 0.50 at ff_hot against a limit of 0.5.
+29. **The drawn bias made VOUT overshoot 219 to 254 mV at ff_hot on each wake.** With the schematic
+    bias in its place the overshoot was 3 to 7 mV. The start-up's control nodes (X, Y, YB, XB)
+    carried 65 to 75 fF of wiring each, so the PB servo released the PB pull-down MI2 late and the
+    replica comparator lowered X late while the NB injector kept charging NB. PB fell about 0.27 V
+    below its running level and every PB unit in the core carried several times its current.
+    Fix: the tracks stop at their pins and the start-up nets take the nearest columns, the replica
+    comparator is full scale, the servo has 8 units a side, and MI2 (L = 1) and MJ (L = 1.5) slew
+    more slowly. Cost: wake at ss_cold from 1.9 to 2.1 us, en_pulse_restart 0.98 us at ss_cold.
+30. **A short EN low pulse left the bias dead** (review finding C4). Fix: MXA arms the start-up in
+    power-down, so a pulse that clamps PB and NB also re-arms it.
+31. **The planted sign slip of the outer buffer latches the regulator,** so the loop bench finds no
+    gain and voids its runs, which signoff counts as an error and not a catch. The fault is judged
+    on row sat_core of the core configuration, which it misses by 350 to 543 mV.
+
+### Numbers that moved from the plan
+
+| Item | Plan | Built | Reason |
+|---|---|---|---|
+| Ci | 0.9 pF | 1.35 pF | items 24, 25 |
+| Co | 2.0 pF | 1.9 pF | sets the unity-gain frequency at ff_hot |
+| Damper | 1.0 pF, 20 kohm | 1.0 pF, 10 kohm | 40 kohm rang on the drawn core (item 27) |
+| Compensation in all | 4.3 pF at most | 4.25 pF nominal, 4.69 pF at ss_cold | row ccomp |
+| Stage 2 | 16 uA | 32 uA, W = 8 | items 24, 27 |
+| Buffer currents | 35 uA each | 33 source, 31 sink units | items 21, 22 |
+| Sources and sinks | about 800 um2 each, strong inversion | 132 um2 (pfet), 62 um2 (nfet), moderate inversion | item 21; the cost is vout_sigma (below) |
+| Input pair | 100 um2 or more | 150 um2 (W = 30, L = 5), gm1 about 29 uS | A1 |
+| Ground current | about 105 uA | about 116 uA | stage 2 at 32 uA |
+
+## Offset by function
+
+VOUT's offset sigma at 1 mA and tt, by function, from the core configuration's offset bench
+(`signoff sim signoff/kenrail_core.toml offset --corner tt`, 2026-12-25, schematic). It steps each
+device's threshold by its kit sigma (slope over the square root of W L m) and each resistor's sheet
+resistance by its sigma, one at a time, and adds the VOUT shifts as a root sum of squares. It is
+linear and covers the threshold terms, which are the kit's whole mismatch model for these devices.
+The 30-sample mismatch run of the same circuit (mc bench, whole signoff run of 2026-12-25) gives
+26.3 mV.
+
+| Function | Devices | VOUT sigma (mV) |
+|---|---|---|
+| Buffer sources and sinks | MOS, MIS, MOK, MIK and their cascodes | 23.5 |
+| Stage-1 mirror | M3B, M4B, M3T, M4T | 7.9 |
+| Input pair | M1, M2 | 2.2 |
+| Divider | 20 res_high_po segments | 0.61 |
+| Buffer CGs and gate biases | MO, MI, the gate-bias branches, RI | 0.13 |
+| Bias cell | every device and resistor of kenrail_bias | 0.11 |
+| Tail and stage 2 | MT, M5, M5L, M6 | 0.05 |
+| In all | | 24.9 |
+
+Each of the four sources and sinks gives 11.5 to 12.0 mV, each mirror top 5.5 mV. The sources and
+sinks are where the built circuit departs from the plan (table above).
+
+## Attempts on rows still missed
+
+**vout_sigma and vout_sigma_5ma** (limit 10 mV, 30 fixed-seed samples at tt, 1 mA and 5 mA).
+- First circuit: 41.2, 38.1 and 65.0 mV, and three attempts on its replica network (28.9 to 131 mV,
+  none kept). Its ratioed replicas were the largest term, so the second circuit removed them.
+- Attempt 4, the second circuit: 26.3 mV at 1 mA and at 5 mA (whole signoff run of 2026-12-25,
+  drawn core; 29.4 mV in an earlier run of the same day with the 40 kohm damper). The offset bench
+  puts 23.5 mV on the buffers' sources and sinks. Each uA at N1 or N1M costs about 70 mV at VOUT
+  (2/gm1, gm1 about 29 uS), so each source's or sink's 12 mV is an error of about 0.17 uA, 0.5 %
+  of its 33 uA.
+- What it takes: about ten times the source and sink area with a lower gm/Id, as the plan's
+  800 um2 strong-inversion units. By their gate area those units put about 9 pF on each of the PB
+  and NB lines. The bias cell would then take microseconds to charge them at each wake, so they
+  need their own local gate lines fed by a few tens of uA, which the ground-current row (116 of
+  120 uA) does not leave.
+  The mirror tops (W = 4, L = 1) are the next term (7.9 mV) and can grow at some cost to the N1M
+  pole. Both are open.
+
+## First circuit
+
+### Device models
 
 1. **Multi-finger devices picked a broken model bin.** A pfet_01v8 of W = 4, L = 2, nf = 2 stopped
    ngspice with "Vsat ... is not positive" (model bin 20): the kit's binned models are selected
@@ -15,7 +133,7 @@ finished cells replace (the runs that stand behind the released figures are name
    W = 2 reference unit differs in threshold (narrow-width effect). Fix: every PB and NB mirror
    repeats the reference unit itself (W = 2 L = 2 pfet, W = 1 L = 2 nfet).
 
-## Offset
+### Offset
 
 3. **VOUT 20 mV low from the return sources.** The CG sinks sat at 0.07 to 0.27 V against the
    reference diode's 0.55 V, so they carried 4% less than the pfet sources feeding N1 and N1M; the
@@ -23,7 +141,7 @@ finished cells replace (the runs that stand behind the released figures are name
    a local replica branch (NBL, NBI) whose sink drain is held at the CG source level by a replica CG
    device, and both sources and sinks are self-cascoded: VOUT 1.2042 to 1.2054 V from 50 uA to 5 mA.
 
-## Stability
+### Stability
 
 4. **The inner loop oscillated at about 45 MHz at light load.** With Ci = 1 pF and 5 uA in the inner
    CG, the inner loop's damping was about 0.1 (its pole gm_i/Ci near 10 MHz against a unity gain
@@ -69,7 +187,7 @@ finished cells replace (the runs that stand behind the released figures are name
     its runs, and signoff counts a void as an error, not a catch. The fault is judged on the
     typical VOUT row instead, which it misses by the whole output.
 
-## Bias, power-down and benches
+### Bias, power-down and benches
 
 12. **Start-up threshold from an always-on weak pull-up** had no supply-independent reference at zero
     bias; its threshold moved about ten times over the corners. Fix: a replica of the multiplier's
@@ -93,36 +211,3 @@ finished cells replace (the runs that stand behind the released figures are name
 20. **A dead output could pass the wake, step and iq benches** (it settles at 0 V, shows no deviation,
     draws little current). Fix: those decks void their run unless VOUT lies between 1.1 and 1.3 V
     and the bias runs.
-
-Open budgets (no row yet): the bias start-up reaches 0.66 us at supply and temperature pairs off
-the three corners (ff at 1.62 V, ss at 1.98 V and -20 C; `signoff sim` of the bias_start bench at
-eight such pairs on a scratch configuration), against the architecture's 0.4 us; the PB/NB
-ratio's mismatch is 1.63 % (30 fixed-seed samples of kenrail_bias alone at tt, scratch run), about four times its share of the offset
-budget, though no buffer sink takes NB any more; the tail has 0.141 V at ss_cold (item 10); the
-inner loop's peaking is 5.6 to 6.6 dB.
-
-## Attempts on rows still missed
-
-**vout_sigma** (limit 10 mV at 1 mA, 30 fixed-seed samples at tt).
-- Figures: 41.2 mV (exploration with ideal bias lines), 38.1 mV (first whole signoff run with every
-  cell, input pair W/L 10/2), 65.0 mV (signoff run after the pair became W/L 5/4, which lowers gm1
-  and so raises every error current's weight I/gm1).
-- Cause, from the device areas: each buffer's sinks copy a local replica branch of 2 (outer) or 1
-  (inner) units, scaled 10:1 and 5:1, and the NG-sensing replicas are as small (3 units); a replica's
-  random error is multiplied by its ratio into N1M or N1. By hand these replicas give about 14 mV at
-  the input, far above the 1.5 mV that the architecture's budget gives the return sources.
-- Attempt 1: every return-network unit of kenrail_cbuf four times the area at the same W/L. Worse:
-  131 mV, and load regulation broke (354 mV), because the larger units no longer carry the PB
-  reference unit's current and the CG and replica ratios no longer match. Not kept.
-- Attempt 2: replicas of a larger share, outer 5:1 (4 units, its sense replica 6 units) and inner
-  1:1 (5 units): 45.3 mV, ground current 68.7 uA, wake 1.68 to 2.47 us over the corners, but at
-  ff_hot and 5 mA the loop's phase stepped by 145 deg near 30 MHz (the loop bench voided that run).
-  Not kept until that feature is understood (`signoff sim` runs on a scratch copy of the netlists).
-- Attempt 3: both replicas 1:1: 28.9 mV, ground current 83.6 uA, wake 2.32 us at tt (slower: the
-  replicas load N1M's bias with more current). Not kept: still three times the limit, with the
-  wake's margin at ss_cold spent.
-- What the attempts show: the replica scaling is the largest part (65 to 29 mV) but not the whole;
-  the rest is in the mirror (2 um2 bottom devices), the pair and the return sources themselves.
-- Next: replicas of larger ratio share (1:2 or 1:1 where the current budget allows, the ground
-  current is 63 uA against 120 uA), larger unit devices in the bias cell and the core together,
-  and a larger mirror in kenrail_ea (its gate area is held small for the N1M pole).
