@@ -1,5 +1,4 @@
-* kenrail bias_start on the drawn kenrail_bias, driven by kenrail_pd's schematic
-* kenrail_pd is not drawn, so this deck brings its netlist and the kind-analog configuration
-* lists kenrail_bias alone.
+* kenrail bias start-up, drawn bias cell
+* Include the schematic netlist of kenrail_pd, because that cell has no layout.
 .include build/netlist/kenrail_pd.spice
 .include benches/bias_start.sp

@@ -1,14 +1,12 @@
-* kenrail bias_start: start-up of kenrail_bias with kenrail_pd and the core's loads
+* kenrail bias start-up
 
-* The bias current and the start-up share are read on bench devices, not inside the cell, so that the
-* deck runs unchanged on the extracted layout. Each copy of kenrail_bias draws its supply through its
-* own 0 V source, and two bench replicas of its PB branches (the MP3 and MP4 stacks, drains held at
-* PB and NB) carry the core's own current. The start-up share is the supply current left over.
-
+* start the VIN ramp so that it crosses 1.62 V at 101 us
 .param t162 = {101u - 100u*1.62/vdd}
 .option method=gear
 
-* case 1: EN edge at 1 us from power-down, then EN low pulses of 2 ns to 10 us
+* case 1, EN pulses
+* EN rises at 1 us, then goes low for 2 ns to 10 us from 4 us on. The restart windows in the
+* control block follow these times.
 VVIN1 vsup1 0 {vdd}
 RVIN1 vsup1 vin1 1
 VEN1 ens1 0 PWL(0 0 1u 0 1.001u {ven}
@@ -26,7 +24,7 @@ xpd1 vin1 0 en1 eni1 enbi1 ng1 pb1 nb1 kenrail_pd
 VIB1 vin1 vb1 0
 xb1 vb1 0 enbi1 pb1 nb1 kenrail_bias
 
-* case 2: EN high, VIN ramps 0 to {vdd} in 100 us, crossing 1.62 V at 101 us
+* case 2, VIN ramp
 VVIN2 vsup2 0 PWL(0 0 {t162} 0 {t162 + 100u} {vdd} 124u {vdd})
 RVIN2 vsup2 vin2 1
 VEN2 ens2 0 {ven}
@@ -35,7 +33,9 @@ xpd2 vin2 0 en2 eni2 enbi2 ng2 pb2 nb2 kenrail_pd
 VIB2 vin2 vb2 0
 xb2 vb2 0 enbi2 pb2 nb2 kenrail_bias
 
-* branch replicas, 20 PB units of gate on PB
+* branch replicas
+* Read the bias current on copies of the MP3 and MP4 stacks (drains held at PB and NB), because
+* probes inside the cell would not survive extraction.
 XR3A1 r3m1 pb1 vin1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
 XR3B1 r3d1 pb1 r3m1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
 VR31 r3d1 r3h1 0
@@ -53,8 +53,9 @@ XR4B2 r4d2 pb2 r4m2 vin2 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd
 VR42 r4d2 r4h2 0
 ER42 r4h2 0 nb2 0 1
 
-* core loads: 65 PB units in all with the replicas, 90 NB units, drains at VIN/2
-* EN_I and ENB_I carry about 0.5 pF of core gates each, NG the 3 pF pass gate (estimates)
+* core loads
+* Load PB with 65 units including the replicas and NB with 90. The gate capacitances on EN_I,
+* ENB_I and NG are estimates.
 XLP1 dp1 pb1 vin1 vin1 sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=45 m=45
 XLN1 dn1 nb1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=90 m=90
 EDP1 dp1 0 vin1 0 0.5
@@ -86,7 +87,7 @@ meas tran isuf1 avg isu1 from=3.8u to=4u
 meas tran ibf2 avg ib2 from=122.8u to=123u
 meas tran isuf2 avg isu2 from=122.8u to=123u
 
-* report each case, void a dead bias
+* report each case
 let ibias_ua = ibf1*1e6
 let ibias_ratio = ibf1/2.37e-6
 let startup_pct = 100*abs(isuf1)/ibf1
@@ -106,9 +107,9 @@ if ibias_ratio < 0.5
   echo "ERROR: bias current $&ibias_ua uA after the VIN ramp, below half its design value 2.37 uA: dead bias"
 end
 
-* time each restart after an EN low pulse into 5% of the running current (t_restart_us)
-* A pulse that the Schmitt input ignores never leaves the band and reads 0. A bias left dead reads
-* the whole 3 us window, so it fails the row rather than settling on a dead level.
+* restart times
+* Time each restart into 5% of the running current. A pulse that the Schmitt input ignores reads
+* 0, and a bias left dead reads the whole 3 us window and fails the row.
 let dev1 = abs(ib1 - ibf1) gt 0.05*ibf1
 let wend = vector(9)
 let wend[0] = 4.003u
@@ -142,6 +143,7 @@ while k < 9
   let k = k + 1
 end
 
+* write the currents
 set wr_singlescale
 set wr_vecnames
 wrdata bias_en.dat ib1

@@ -1,6 +1,6 @@
-* kenrail_cbuf cell bench: transconductance of the outer and inner common-gate buffers
+* kenrail_cbuf cell testbench
 
-* feed VIN from {vdd} through 1 ohm and enable the cell
+* supply and enable
 VVIN vsup 0 {vdd}
 RVIN vsup vin 1
 VENB enbs 0 0
@@ -8,17 +8,17 @@ RENB enbs enb 1k
 REN vin en 1k
 XDUT vin 0 vout ng n1 n1m pb nb en enb kenrail_cbuf
 
-* bias PB and NB as kenrail_bias does, 1 uA into a diode unit each
+* bias diodes
 IPB pb 0 1u
 XDPB pb pb vin vin sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 INB vin nb 1u
 XDNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold the drains where the amplifier's mirror holds them (the sources read their currents)
+* hold the drains at the mirror's level
 VN1 n1 0 0.72
 VN1M n1m 0 0.72
 
-* drive VOUT and NG through 100 ohm, so the AC current reaches SO and SI through Co and Ci
+* VOUT and NG drives
 VVOUT vouts 0 1.2 AC 1
 RVOUT vouts vout 100
 VNG ngs 0 1.0 AC 0
@@ -53,7 +53,7 @@ let gmo = mag(i(vn1m))/mag(v(xdut.so))
 let gmo_us = gmo*1e6
 echo "note: outer buffer transconductance $&gmo_us uS"
 
-* measure the inner buffer, driven from NG alone
+* inner buffer, driven from NG
 alter @vvout[acmag] = 0
 alter @vng[acmag] = 1
 ac lin 1 100k 100k
@@ -63,6 +63,7 @@ echo "note: inner buffer transconductance from SI, XRI included, $&gmi_us uS"
 if (ac1.gmo_us < 0.1) | (gmi_us < 0.1)
   echo "ERROR: a buffer has no transconductance"
 end
+* transconductance ratio
 let gm_ratio = ac1.gmo_us/gmi_us
 echo "gm_ratio = $&gm_ratio"
 .endc

@@ -1,6 +1,6 @@
-* kenrail_ea cell bench: DC gain from FBG to NG with the pass gate as load
+* kenrail_ea cell testbench
 
-* feed VIN from {vdd} through 1 ohm, VREF 0.6 V through 10 kohm, enable the cell
+* supplies and enable
 VVIN vsup 0 {vdd}
 RVIN vsup vin 1
 VVREF vrefs 0 0.6
@@ -10,19 +10,20 @@ RENB enbs enb 1k
 REN vin en 1k
 XDUT vin 0 vref fbg pb nb n1 n1m ng en enb kenrail_ea
 
-* bias PB and NB as kenrail_bias does, 1 uA into a diode unit each
+* bias diodes
 IPB pb 0 1u
 XDPB pb pb vin vin sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 INB vin nb 1u
 XDNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* load NG with the pass device, drain held at 1.2 V (VPASS reads its current)
+* pass-device load on NG
 XPASS pdrain ng vin vin sky130_fd_pr__pfet_01v8 W=600 L=0.35 nf=120 m=1 ad=87 as=88.45 pd=634.8 ps=645.38
 VPASS pdrain 0 1.2
 
-* Servo FBG so that the pass device carries 1 mA, as the regulator's loop does. It reaches FBG
-* through 1 GH and the divider's 75 kohm, so the 10 Hz AC run sees the open-loop gain. Its gain
-* of 1 mV per uA keeps the current within 1% for a systematic offset of up to 10 mV.
+* servo and AC input
+* Servo FBG to a pass current of 1 mA through 1 GH and the divider's 75 kohm, so that the 10 Hz
+* run sees the open-loop gain. A gain of 1 mV per uA holds the current within 1% for up to 10 mV
+* of offset.
 BSERVO fbs 0 V = 0.6 + 1000*(i(vpass) - 1m)
 LSERVO fbs fbf 1G
 RFB fbf fbg 75k

@@ -1,23 +1,16 @@
-* kenrail enpulse: EN low pulses of 2 ns to 10 us at 1 mA, each followed by a wake
-* The run starts regulating (operating point, EN {ven}, bank on at iload/10 throughout). EN falls
-* every 8 us from 2 us on and stays low for one width of the list (1 ns edges, the width between
-* the edges' starts); the post script benches/enpulse_post.py uses the same times:
-*   falls at  2    10    18    26    34    42    50   58 us
-*   low for   2     5    10    20    50   100  1000 10000 ns
-* so that EN is high for at least 7 us after each pulse; the run ends at 75 us.
-* enpulse.dat holds VOUT and the inner nodes (for plots). The post script times each recovery from
-* EN's rising edge into the 12 mV band of the final value (the mean over the last 0.2 us before
-* the next fall, or the end). The deck voids the run unless VOUT regulates (1.1 V to 1.3 V) before
-* the first pulse and at the end with the bias running.
+* kenrail EN pulse recovery
 .include $ROOT/spice/kenrail.spice
 .include $ROOT/benches/bank.spice
 .param iload=1m
 
-* VIN from {vdd} through 1 ohm, VREF 0.6 V through 10 kohm, EN the pulse train through 1 kohm
+* supplies and sources
 VVIN vsup 0 {vdd}
 RVIN vsup vin 1
 VVREF vrefs 0 0.6
 RVREF vrefs vref 10k
+* EN pulses
+* EN falls at 2, 10, 18, 26, 34, 42, 50 and 58 us and stays low for 2, 5, 10, 20, 50, 100, 1000
+* and 10000 ns. The run ends at 75 us. benches/enpulse_post.py uses the same times.
 VEN ens 0 PWL(0 {ven} 2u {ven} 2.001u 0 2.002u 0 2.003u {ven}
 + 10u {ven} 10.001u 0 10.005u 0 10.006u {ven}
 + 18u {ven} 18.001u 0 18.01u 0 18.011u {ven}
@@ -29,13 +22,14 @@ VEN ens 0 PWL(0 {ven} 2u {ven} 2.001u 0 2.002u 0 2.003u {ven}
 REN ens en 1k
 XDUT vin vout vref en 0 kenrail
 
-* column-bank load: VLOAD reads its current, IREF is the bank's reference, bank on
+* column-bank load
 VLOAD vout bd 0
 XBANK bd bref 0 0 kenrail_bank
 IREF 0 bref {iload/10}
 
-* bias monitor: one NB unit on the core's NB line, its drain on a source of its own so that it
-* adds nothing to I(VIN). Probes of the core's own devices would not survive extraction.
+* bias monitor
+* Mirror one NB unit onto a supply of its own, because probes inside the core would not
+* survive extraction and the monitor must add nothing to I(VIN).
 VMON dmon 0 {vdd}
 XMON dmon xdut.xloop.nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -46,6 +40,8 @@ set num_threads=1
 save v(vout) v(en) i(vload) i(vmon) v(xdut.xloop.ng) v(xdut.xloop.n1) v(xdut.xloop.n1m)
 + v(xdut.xloop.xcbuf.si) v(xdut.xloop.xcbuf.so) v(xdut.xloop.pb) v(xdut.xloop.nb)
 tran 1n 75u 0 1n
+
+* void the run unless VOUT regulates before the first pulse and at the end
 meas tran vout_start avg v(vout) from=1.8u to=2u
 meas tran vout_end avg v(vout) from=74.8u to=75u
 meas tran iload_end avg i(vload) from=74.8u to=75u
@@ -55,7 +51,7 @@ if (vout_start < 1.1) | (vout_start > 1.3) | (vout_end < 1.1) | (vout_end > 1.3)
   echo "ERROR: VOUT does not regulate before the first pulse or at the end ($&vout_start V, $&vout_end V)"
 end
 
-* read the bias monitor at the end (design 1 uA)
+* check the bias monitor at the end
 let imon = -i(vmon)
 meas tran imon_avg avg imon from=74.8u to=75u
 let ibias_ua = imon_avg*1e6
@@ -64,6 +60,7 @@ if ibias_ua < 0.5
   echo "ERROR: bias monitor $&ibias_ua uA, below half its design value (1 uA): dead bias"
 end
 
+* write the waveforms for the post script
 set wr_singlescale
 set wr_vecnames
 wrdata enpulse.dat v(vout) v(en) v(xdut.xloop.ng) v(xdut.xloop.n1) v(xdut.xloop.n1m)

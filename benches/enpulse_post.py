@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the enpulse bench: recovery of VOUT after each EN low pulse.
-
-Reads $SIGNOFF_DIR/enpulse.dat written by benches/enpulse.sp, whose title comment gives the
-pulse train. For each pulse, a note line gives the time from EN's rising edge until VOUT stays
-within 12 mV of its final value (kenrail.measure's settling time, final = the mean over the last
-0.2 us before the next fall) and the lowest VOUT during the pulse and its recovery. A window
-whose final value is not between 1.1 V and 1.3 V (a dead regulator settles too) counts as not
-recovered, its whole length. The worst is judged as t_recover_us. Any failed measurement voids
-the run (exit status 1).
-"""
+"""Recovery of VOUT after each EN low pulse."""
 import os
 import sys
 
@@ -17,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from kenrail.measure import MeasureError, column, read_wrdata, settling_time  # noqa: E402
 
-# (EN falls, low for) in seconds; the run ends at 75 us
+# EN pulses (fall, width) in s, as in benches/enpulse.sp
 PULSES = ((2e-6, 2e-9), (10e-6, 5e-9), (18e-6, 10e-9), (26e-6, 20e-9), (34e-6, 50e-9),
           (42e-6, 100e-9), (50e-6, 1e-6), (58e-6, 10e-6))
 END = 75e-6
@@ -53,6 +44,7 @@ def main():
         lowest = float(np.min(vout[inside]))
         recovery = res.time_s
         verdict = ""
+        # count a dead regulator as not recovered, because it settles too
         if not REGULATING[0] <= res.final <= REGULATING[1]:
             recovery = stop - rise
             verdict = f", not regulating (final {res.final:.4g} V)"

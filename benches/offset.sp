@@ -1,15 +1,9 @@
-* kenrail offset by function: VOUT shift from a one-sigma threshold step on each device
-* At {iload} (1 mA). The kit's mismatch on these devices is a threshold shift of
-* sigma = slope / sqrt(W L m) (W, L in um) added to delvto, and a sheet-resistance shift on each
-* resistor's body and heads. Each device gets its one sigma in turn; the VOUT shifts add as root
-* sum of squares by function. Linear: it reads the operating point, not the tails.
-* Not stepped: the power-down devices of kenrail_pd and the parks (off while EN is high), and the
-* capacitors (no DC path). Schematic only: extraction renames the devices.
+* kenrail offset by function
 .include $ROOT/spice/kenrail.spice
 .include $ROOT/benches/bank.spice
 .param iload=1m
 
-* supplies and sources, as in the mc bench
+* supplies and sources
 VVIN vsup 0 {vdd}
 RVIN vsup vin 1
 VVREF vrefs 0 0.6
@@ -25,35 +19,41 @@ IREF 0 bref {iload/10}
 
 .control
 set num_threads=1
+* nominal VOUT
 op
 let vout_mv = v(vout) * 1e3
 echo "vout_mv = $&vout_mv"
 
-* Scalars that outlive each op's plot live in the constants plot, which every plot reads.
+* Keep scalars in the constants plot, because each op opens a new plot and every plot reads
+* the constants.
 setplot const
 let v0 = op1.vout_mv / 1e3
 
-* functions: 0 pair, 1 mirror, 2 tail and stage 2, 3 buffer sources and sinks,
+* sums of squares by function
+* 0 pair, 1 mirror, 2 tail and stage 2, 3 buffer sources and sinks,
 * 4 buffer common gates and their gate bias, 5 bias cell, 6 divider, 7 pass device
 let acc = vector(8) * 0
 
-* threshold slopes (V um) of the kit's mismatch
+* threshold slopes (V um)
 set s_n = 3.356e-3
 set s_nl = 5.456e-3
 set s_p = 5.856e-3
 set s_pl = 1.089e-2
 
-* sheet-resistance slopes of res_high_po: body (um), heads (um^0.5)
+* res_high_po slopes, body (um) and heads (um^0.5)
 set s_rb = 2.060e-2
 set s_rh = 6.300e-2
 
-* one device: step delvto by its sigma, read VOUT, restore
-* lists: function index, slope, inner model name, then the instance paths under xdut.xloop
+* model names
 set n = sky130_fd_pr__nfet_01v8
 set nl = sky130_fd_pr__nfet_01v8_lvt
 set p = sky130_fd_pr__pfet_01v8
 set pl = sky130_fd_pr__pfet_01v8_lvt
 
+* input pair
+* Step each device's delvto by slope / sqrt(W L m) in turn, read VOUT and restore it. The
+* power-down devices and parks (off while EN is high) and the capacitors are left out. Run
+* this on the schematic only, because extraction renames the devices.
 set gi = 0
 set slope = $s_pl
 set model = $pl
@@ -72,6 +72,7 @@ foreach d xea.xm1 xea.xm2
   echo "note: $d sigma $&sig V, vout $&dv mV"
 end
 
+* mirror
 set gi = 1
 set slope = $s_n
 set model = $n
@@ -90,6 +91,7 @@ foreach d xea.xm3b xea.xm4b xea.xm3t xea.xm4t
   echo "note: $d sigma $&sig V, vout $&dv mV"
 end
 
+* tail and stage 2
 set gi = 2
 set slope = $s_n
 set model = $n
@@ -124,6 +126,7 @@ foreach d xea.xmt xea.xm6
   echo "note: $d sigma $&sig V, vout $&dv mV"
 end
 
+* buffer sources and sinks
 set gi = 3
 set slope = $s_p
 set model = $p
@@ -158,6 +161,7 @@ foreach d xcbuf.xmok xcbuf.xmokc xcbuf.xmik xcbuf.xmikc
   echo "note: $d sigma $&sig V, vout $&dv mV"
 end
 
+* buffer common gates and gate bias
 set gi = 4
 set slope = $s_n
 set model = $n
@@ -192,6 +196,7 @@ foreach d xcbuf.xmbos xcbuf.xmbis xcbuf.xmbns xcbuf.xmbp
   echo "note: $d sigma $&sig V, vout $&dv mV"
 end
 
+* bias cell
 set gi = 5
 set slope = $s_n
 set model = $n
@@ -258,6 +263,7 @@ foreach d xbias.xmsr
   echo "note: $d sigma $&sig V, vout $&dv mV"
 end
 
+* pass device
 set gi = 7
 set slope = $s_p
 set model = $p
@@ -276,8 +282,9 @@ foreach d xpass.xmp
   echo "note: $d sigma $&sig V, vout $&dv mV"
 end
 
-* resistors: body sigma s_rb / sqrt(w l), heads s_rh / sqrt(w); the drawn width by type
-* 6 divider (1.41 um), 4 buffer degeneration and gate-bias resistors, 5 bias cell
+* divider resistors
+* Step the body by s_rb / sqrt(w l) and the heads by s_rh / sqrt(w), with the drawn width of
+* each resistor type.
 set gi = 6
 set rw = 1.41
 foreach d xpass.xra1 xpass.xra2 xpass.xra3 xpass.xra4 xpass.xra5 xpass.xra6 xpass.xra7 xpass.xra8 xpass.xra9 xpass.xra10 xpass.xrb1 xpass.xrb2 xpass.xrb3 xpass.xrb4 xpass.xrb5 xpass.xrb6 xpass.xrb7 xpass.xrb8 xpass.xrb9 xpass.xrb10
@@ -301,6 +308,7 @@ foreach d xpass.xra1 xpass.xra2 xpass.xra3 xpass.xra4 xpass.xra5 xpass.xra6 xpas
   echo "note: $d heads $&dh mV"
 end
 
+* buffer resistors
 set gi = 4
 set rw = 0.69
 foreach d xcbuf.xri
@@ -345,6 +353,7 @@ foreach d xcbuf.xrbo xcbuf.xrbi
   echo "note: $d heads $&dh mV"
 end
 
+* bias cell resistors
 set gi = 5
 set rw = 0.69
 foreach d xbias.xr1 xbias.xr2 xbias.xrr1 xbias.xrr2
@@ -368,7 +377,7 @@ foreach d xbias.xr1 xbias.xr2 xbias.xrr1 xbias.xrr2
   echo "note: $d heads $&dh mV"
 end
 
-* root sum of squares by function, and of all
+* root sum of squares
 let pair_mv = sqrt(acc[0])
 let mirror_mv = sqrt(acc[1])
 let stage2_mv = sqrt(acc[2])

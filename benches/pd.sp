@@ -1,11 +1,8 @@
-* kenrail pd: power-down current from VIN, EN low, settled
-* EN starts high (operating point, regulating with the bank off), falls at 1 us (1 ns edge); after
-* 40 us in power-down, ipd_ua is the mean of I(VIN) over 40 us to 50 us. The bank stays off (its
-* reference at zero, REF held at VSS), so VOUT decays through the divider only.
+* kenrail power-down current
 .include $ROOT/spice/kenrail.spice
 .include $ROOT/benches/bank.spice
 
-* VIN from {vdd} through 1 ohm, VREF 0.6 V through 10 kohm, EN a {ven} pulse through 1 kohm
+* supplies and sources
 VVIN vsup 0 {vdd}
 RVIN vsup vin 1
 VVREF vrefs 0 0.6
@@ -14,7 +11,7 @@ VEN ens 0 PWL(0 {ven} 1u {ven} 1.001u 0 50u 0)
 REN ens en 1k
 XDUT vin vout vref en 0 kenrail
 
-* column-bank load, off: VLOAD reads its current
+* column-bank load, held off
 VLOAD vout bd 0
 XBANK bd bref boff 0 kenrail_bank
 VBOFF boff 0 {vdd}
@@ -25,6 +22,8 @@ IREF 0 bref 0
 set num_threads=1
 save v(vout) i(vvin)
 tran 1n 50u 0 1n
+
+* average I(VIN) after 40 us in power-down
 let ivin = -i(vvin)
 meas tran ipd_avg avg ivin from=40u to=50u
 meas tran vout_pd find v(vout) at=50u

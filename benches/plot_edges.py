@@ -1,5 +1,5 @@
-# Plots of VOUT and the inner nodes around each wake and load edge of a signoff run (not in CI)
-# Usage: python3 benches/plot_edges.py build/signoff/kenrail.sim.wake build/plots
+"""Edge plots of a signoff run."""
+
 import sys
 from pathlib import Path
 
@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kenrail.measure import MeasureError, read_wrdata  # noqa: E402
 
-# windows (label, from, to) in seconds, after the decks' title comments
+# windows (label, from, to) in s, after the decks' event times
 LOAD_EDGES = [("load up", 4.8e-6, 8e-6), ("load down", 25.8e-6, 29e-6)]
 PULSES = [(2e-6, 2e-9), (10e-6, 5e-9), (18e-6, 10e-9), (26e-6, 20e-9), (34e-6, 50e-9),
           (42e-6, 100e-9), (50e-6, 1e-6), (58e-6, 10e-6)]

@@ -1,4 +1,4 @@
-* kenrail core saturation: |VDS| - |VDSAT| of every core device meant to be saturated, at {iload}
+* kenrail core saturation margins
 .include $ROOT/spice/kenrail.spice
 .include $ROOT/benches/bank.spice
 .param iload=1m
@@ -17,12 +17,13 @@ VLOAD vout bd 0
 XBANK bd bref 0 0 kenrail_bank
 IREF 0 bref {iload/10}
 
-* bias monitor: one NB unit on its own supply
+* bias monitor
 VMON mon 0 {vdd}
 XMON mon xdut.xloop.nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 .control
 set num_threads=1
+* check the bias
 op
 let ibias_ua = -i(vmon)*1e6
 echo "ibias_ua = $&ibias_ua"
@@ -30,7 +31,7 @@ if ibias_ua < 0.5
   echo "ERROR: bias current $&ibias_ua uA a unit is below half its design value (1 uA): dead bias"
 end
 
-* margins of the listed devices: MT M6 MOS MOSC MIS MISC M1 M2 M3T M4T M5 MO MOKC MOK MI MIKC MIK
+* margins of the saturated devices
 let m0 = (abs(@m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 let m1 = (abs(@m.xdut.xloop.xea.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xea.xm6.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 let m2 = (abs(@m.xdut.xloop.xcbuf.xmos.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xcbuf.xmos.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
@@ -65,6 +66,8 @@ echo "note: MOK $&m13 mV"
 echo "note: MI $&m14 mV"
 echo "note: MIKC $&m15 mV"
 echo "note: MIK $&m16 mV"
+
+* take the least margin
 let sat_core_mv = m0
 if m1 < sat_core_mv
   let sat_core_mv = m1

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the step and step_fast benches: VOUT after each load edge.
-
-Reads $SIGNOFF_DIR/step.dat (benches/step.sp), or $SIGNOFF_DIR/step_fast.dat with the argument
-`fast` (benches/step_fast.sp); the decks' title comments give the times. The reference level is
-the mean over the 0.2 us before each edge. After the edge up of the load: undershoot_mv, up to
-26 us; after the edge down: overshoot_mv, up to 47 us. Each hold must end quiet: VOUT within 5 mV
-peak to peak over its last 2 us, or the run is void. ring_ratio and ring_count follow each edge
-(kenrail.measure ringing from the edge to the end of its hold, 2 mV floor). In the fast bench the
-deviations are information only: they are printed as note lines and the ringing is judged. Any
-failed measurement voids the run (exit status 1).
-"""
+"""VOUT deviation and ringing after each load edge."""
 import os
 import sys
 
@@ -17,8 +7,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from kenrail.measure import MeasureError, column, deviation, read_wrdata  # noqa: E402
 from kenrail.measure import main as measure  # noqa: E402
 
-# (edge, end of hold, direction, figure) in seconds
+# load edges (edge, end of hold, direction, figure) in s, as in benches/step.sp
 EDGES = ((5e-6, 26e-6, "down", "undershoot_mv"), (26e-6, 47e-6, "up", "overshoot_mv"))
+
+# void the run unless each hold ends within 5 mV peak to peak over its last 2 us
 RING_WINDOW = 2e-6
 RING_MAX_MV = 5
 

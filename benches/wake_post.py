@@ -1,19 +1,12 @@
 #!/usr/bin/env python3
-"""Post script of the wake bench: settling, overshoot and ringing of VOUT after each wake.
-
-Reads $SIGNOFF_DIR/wake.dat written by benches/wake.sp, whose title comment gives the frame
-times. Each wake is judged from its EN edge to the end of its hold, against the final value (the
-mean over the hold's last 0.2 us): t_settle_us into the 12 mV band, overshoot_mv above it, and
-ring_ratio and ring_count of the extrema about it (kenrail.measure ringing, 2 mV floor). Any failed
-measurement voids the run (exit status 1).
-"""
+"""Settling, overshoot and ringing of VOUT after each wake."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from kenrail.measure import main as measure  # noqa: E402
 
-# (EN edge, end of hold) in seconds
+# wakes (EN edge, end of hold) in s, as in benches/wake.sp
 WAKES = ((1e-6, 11e-6), (26e-6, 36e-6))
 
 

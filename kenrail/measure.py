@@ -1,4 +1,4 @@
-"""kenrail measurements: loop gain, settling, load-step deviation, ringing."""
+"""Measurements on kenrail bench data."""
 
 import argparse
 import math
@@ -21,9 +21,9 @@ __all__ = [
     "main",
 ]
 
-# The injection amplitudes that the loop bench must use (Vi AC 1 in run 1, Ii AC 1 in run 2).
+# injection tolerance (Vi AC 1 in run 1, Ii AC 1 in run 2)
 _INJECTION_TOL = 1e-6
-# Largest phase step between two adjacent points of a sweep that still unwraps unambiguously.
+# largest phase step that still unwraps
 _MAX_PHASE_STEP_DEG = 120.0
 
 
@@ -32,7 +32,7 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------------------------------------
-# Reading wrdata files
+# reading wrdata files
 # ---------------------------------------------------------------------------------------------
 
 def _is_number(token):
@@ -78,7 +78,8 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: line {header_line}: garbled header (number '{bad[0]}' "
                            "among the vector names)")
 
-    # Group the header: a name repeated in the next column is a complex vector.
+    # group the header
+    # A name repeated in the next column is a complex vector.
     groups = []  # (name, first column, width)
     col = 0
     while col < len(header):
@@ -159,7 +160,7 @@ def _scale(data, expected, path):
 
 
 # ---------------------------------------------------------------------------------------------
-# Loop gain (Tian's double injection) and margins
+# loop gain and margins
 # ---------------------------------------------------------------------------------------------
 
 def loop_gain(run1, run2):
@@ -324,7 +325,7 @@ def margins(f, T):
 
 
 # ---------------------------------------------------------------------------------------------
-# Transient measurements
+# transient measurements
 # ---------------------------------------------------------------------------------------------
 
 def _check_signal(t, v):
@@ -515,7 +516,7 @@ def ringing(t, v, t0, t1, hold=0.2e-6, floor=2e-3):
     tw, vw = _window(t, v, t0, t1, "ringing window")
     e = vw - final
 
-    # Cut into lobes
+    # cut into lobes
     peaks = []
     sign = 0
     for k, x in enumerate(e):
@@ -525,7 +526,7 @@ def ringing(t, v, t0, t1, hold=0.2e-6, floor=2e-3):
         elif sign and sign * x > sign * e[peaks[-1]]:
             peaks[-1] = k
 
-    # Keep the turning points
+    # keep the turning points
     low_before = np.minimum.accumulate(e)
     high_before = np.maximum.accumulate(e)
     low_after = np.minimum.accumulate(e[::-1])[::-1]
@@ -564,7 +565,7 @@ def overshoot(t, v, t0, t1, hold=0.2e-6):
 
 
 # ---------------------------------------------------------------------------------------------
-# Command line
+# command line
 # ---------------------------------------------------------------------------------------------
 
 class _Parser(argparse.ArgumentParser):

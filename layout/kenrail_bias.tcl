@@ -1,5 +1,6 @@
 # kenrail_bias layout
 
+# start from an empty folder
 drc off
 snap internal
 file mkdir build/layout
@@ -7,8 +8,9 @@ cd build/layout
 foreach f [glob -nocomplain *.mag] { file delete $f }
 load kenrail_bias
 
-# Devices, one unit a row entry: name, kind, w, l, drain, gate, source
-# Multiplied devices are repeated as units, so the multiplier's pair (MN1, MN2) can be interleaved.
+# device rows
+# Repeat multiplied devices as units so that the multiplier pair (MN1, MN2) can be interleaved.
+# Each entry holds the name, kind, w, l, drain, gate and source.
 set pfets {}
 set nrow1 {}
 set nrow2 {}
@@ -21,9 +23,9 @@ proc units {list name kind w l d g s m} {
     for {set i 0} {$i < $m} {incr i} { lappend rows [list ${name}_$i $kind $w $l $d $g $s] }
 }
 
-# PB diode and its copy, then the start-up pfets
-# The start-up's fast nets (X, Y and their inverses) are placed at the row's right end, next to the
-# metal4 columns, to keep their wiring short. Their capacitance sets the start-up's timing.
+# PB diode, its copy and the start-up pfets
+# Place the start-up's fast nets (X, Y and their inverses) at the right end, next to the metal4
+# columns, because their wiring capacitance sets the start-up's timing.
 units pfets MP3A p 2 2 M3 PB VIN 5
 units pfets MP3B p 2 2 PB PB M3 5
 units pfets MP4A p 2 2 M4 PB VIN 5
@@ -74,7 +76,7 @@ foreach {n a b} {R1 R12 RS R2 VSS R12 RR1 Q3 QS RR2 VSS Q3} {
     lappend res [list $n r 0.69 29.9 $a {} $b]
 }
 
-# Generate one cell for each device size
+# make one cell for each device size
 proc unitcell {type params} {
     set p [dict merge [sky130::${type}_defaults] $params]
     set p [sky130::${type}_check $p]
@@ -91,13 +93,13 @@ proc unitcell {type params} {
     return $name
 }
 
-# Paint a rectangle given in um
+# paint a rectangle given in um
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# Place a cell with its centre at x, y (um)
+# place a cell by its centre (um)
 proc place {cell x y} {
     box values 0 0 0 0
     set inst [getcell $cell]
@@ -111,33 +113,32 @@ proc place {cell x y} {
     return $inst
 }
 
-# Via from metal1 up to metal2 at x, y
+# vias
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Via from metal2 up to metal3 at x, y
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Via from metal3 up to metal4 at x, y
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# row pitch and track spacing
 set pitch 4.6
 set track 1.0
 set nets {}
 set taps {}
 
-# Place a row of units at height y; each pin goes up on metal2 to its net's metal3 track
+# place a row of units, each pin up on metal2 to its net's metal3 track
 proc row {units y x0} {
     global pitch track nets taps rowtracks spans
     set types {p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8
@@ -156,14 +157,14 @@ proc row {units y x0} {
         if {$kind eq "r"} {
             place [unitcell $type [list l $l]] $x $y
             lappend stubs [list $x [expr {$y + 15.95}] $d]
-            # bottom end jogs right on metal2 so that it passes the top end
+            # jog the bottom end right on metal2 to pass the top end
             via1 $x [expr {$y - 15.95}]
             rect metal2 $x [expr {$y - 16.02}] [expr {$x + 1.37}] [expr {$y - 15.88}]
             lappend stubs [list [expr {$x + 1.3}] [expr {$y - 15.95}] $s]
         } else {
             place [unitcell $type [list w $w l $l nf 1 botc 0]] $x $y
             set dx [expr {$l / 2.0 + 0.145}]
-            # narrow devices: the source and drain strips end just under the gate contact
+            # lower the strips of narrow devices, which end just under the gate contact
             set sy $y
             if {$w < 0.5} { set sy [expr {$y - 0.15}] }
             lappend stubs [list [expr {$x - $dx}] $sy $s]
@@ -200,7 +201,7 @@ proc row {units y x0} {
 set rowtracks {}
 set spans {}
 
-# rows end together at the right, beside the columns
+# stack the rows, right-aligned beside the columns
 set units [tcl::mathfunc::max {*}[lmap list [list $pfets $nrow1 $nrow2 $nrow3 $nrow4] {llength $list}]]
 proc start {list} { global units pitch; expr {($units - [llength $list]) * $pitch} }
 set y 0.0
@@ -212,11 +213,11 @@ set pstart $y
 set y [expr {[row $pfets [expr {$y + 1.5}] [start $pfets]] + 3.0}]
 set y [row $res [expr {$y + 17.0}] [start $res]]
 
-# one nwell over the pfet row joins the pfets' wells and guard rings
+# join the pfet wells under one nwell
 rect nwell [expr {[start $pfets] - 2.3}] [expr {$pstart - 0.5}] [expr {$units * $pitch - 2.3}] [expr {$pstart + 3.5}]
 
-# metal4 column for each net at the right, joining its tracks in every row
-# The start-up's nets take the columns nearest the rows.
+# metal4 columns
+# Give the start-up's nets the columns nearest the rows to keep their wiring short.
 set first {Y YB X XB Y1 I2 ENL A2 A1 RP J1 Q1}
 set nets [concat [lmap n $first {expr {$n in $nets ? $n : [continue]}}] [lmap n $nets {expr {$n in $first ? [continue] : $n}}]]
 set xc [expr {$units * $pitch + 0.5}]
@@ -238,6 +239,7 @@ foreach net $nets {
     set xc [expr {$xc + 1.0}]
 }
 
+# save and write the GDS
 select top cell
 save kenrail_bias
 gds write kenrail_bias.gds

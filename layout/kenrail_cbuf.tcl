@@ -1,6 +1,6 @@
 # kenrail_cbuf layout
 
-# set sizes in um (total width and finger count for the large devices)
+# device sizes (um)
 set cg_outer_w 80
 set cg_outer_l 0.5
 set cg_outer_nf 8
@@ -22,7 +22,7 @@ set sink_units 31
 set park_w 1
 set park_l 0.15
 
-# set the bias branches (w, l, fingers of each device)
+# gate-bias branches (w, l, fingers)
 set bias_devices {
     xmbos  p 2    2   2  VBO  VIN  PB   source
     xmbis  p 2    2   2  VBI  VIN  PB   source
@@ -34,7 +34,7 @@ set bias_devices {
     xmbps  n 1    2   1  VCP  VSS  NB   source
 }
 
-# set resistors (total length split into equal series segments) and capacitors
+# resistors and capacitors
 set res_inner_l 11
 set res_inner_segments 1
 set res_damper_l 21.5
@@ -45,7 +45,7 @@ set cap_inner 25.6
 set cap_outer 30.4
 set cap_damper 22
 
-# set the floorplan: trunks on the left, devices stacked to the right, MIMs above the devices
+# floorplan, trunks left of the devices and MIMs over them
 set gap 1.4
 set trunk_pitch 1.0
 set trunks {VIN VSS PB NB EN_I ENB_I VCP VCN VBO VBI N1 N1M NG VOUT SO SI SID ND XOS XIS XOK XIK YBO YBI}
@@ -54,12 +54,14 @@ set column_x [expr {[llength $trunks] * $trunk_pitch + 1.5}]
 set cap_x [expr {$column_x + 1.2}]
 set cap_gap 2.0
 
-# Set the generator's offsets (gate pad above the diffusion, guard-ring metal below it with botc 0,
-# shift of the diffusion with botc 0). They were read from its drawn devices.
+# generator offsets
+# Take the gate pad rise, guard-ring drop and botc 0 shift from drawn devices, because the
+# generator does not report them.
 array set pad_rise {n 0.275 p 0.32}
 set ring_drop 0.475
 array set open_shift {n 0.155 p 0.18}
 
+# drawing helpers
 proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -111,7 +113,7 @@ proc drop_cell {inst type x y params} {
     getcell $cell child ll parent [um $x] [um $y]
     identify $inst
 
-    # Shift the cell onto x y: getcell's lower left ignores the well overhang.
+    # Shift the cell onto x y, because getcell's lower left ignores the well overhang.
     select cell $inst
     lassign [box values] llx lly
     move e [um [expr {$x - $llx * 0.005}]]
@@ -139,6 +141,7 @@ proc place {inst kind x y w l nf} {
     return $ury
 }
 
+# device geometry lookups
 proc get {inst key} { global dev; return [dict get $dev($inst) $key] }
 
 proc strip_x {inst k} {
@@ -172,8 +175,8 @@ proc gates {inst net fingers} {
     line $net $y [expr {$last + 0.13}]
 }
 
-# Tie a strip to the gate pad of a neighbouring finger (diodes and dummies). With full set, the
-# metal covers the strip's whole height and its via pads, which would leave notches otherwise.
+# Tie a strip to the gate pad of a neighbouring finger (diodes and dummies). Set full to cover
+# the strip's whole height and its via pads, which would otherwise leave notches.
 proc tie {inst strip finger {full 0}} {
     set x [strip_x $inst $strip]
     set pad [get $inst pad]
@@ -238,8 +241,8 @@ proc unit_row {inst kind x y w l n first second rail gate} {
     return [expr {$top + $gap}]
 }
 
-# Place a buffer pair's units in four rows of half the count each. Every row swaps the two nets'
-# shares of the row above, so each net gets exactly its count and the rows share one centroid.
+# Place a buffer pair's units in four rows of half the count each. Swap the two nets' shares
+# from row to row so that each net gets its count and the rows share one centroid.
 proc unit_array {prefix kind x y w l units first second rail gate} {
     global gaps gap
     set long [expr {($units + 1) / 2}]
@@ -298,7 +301,7 @@ proc resistor {inst type x y l segments a b {a_height 0.35}} {
     return [list $urx $ury]
 }
 
-# place a MIM capacitor: bottom plate down to metal2 at a free gap, top plate on metal4 to its trunk
+# place a MIM capacitor, bottom plate down at a free gap and top plate out on metal4
 proc mim {inst x y size top bottom} {
     global gaps cap_gap
     lassign [drop_cell $inst sky130_fd_pr__cap_mim_m3_1 $x $y [list w $size l $size wmax 40 lmax 40]] \
@@ -390,8 +393,8 @@ lassign [resistor xri 0p69 [expr {$right + $gap}] [expr {$y + 3}] $res_inner_l $
 set y [expr {max($top, $inner_top) + $gap}]
 lappend gaps [expr {$y - $gap / 2.0}]
 
-# Put the two bias resistors side by side. Their VSS lines merge, and YBI runs between the two
-# terminal lines on xrbo's head.
+# bias resistors side by side
+# Their VSS lines merge, so raise YBI to run between the two terminal lines on xrbo's head.
 lassign [resistor xrbo 0p35 $column_x $y $res_bias_l $res_bias_segments YBO VSS] right top
 resistor xrbi 0p35 [expr {$right + $gap}] $y $res_bias_l $res_bias_segments YBI VSS 1.05
 

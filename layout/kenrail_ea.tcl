@@ -1,6 +1,6 @@
 # kenrail_ea layout
 
-# set sizes in um (w is one finger's width)
+# device sizes (um, w per finger)
 set pair_w 7.5
 set pair_l 5
 set tail_w 2
@@ -24,19 +24,21 @@ set sink_rows 4
 set park_w 1
 set park_l 0.15
 
-# set the floorplan: trunks on the left, devices stacked to the right
+# floorplan, trunks left of the device column
 set gap 1.4
 set trunk_pitch 1.0
 set trunks {VIN VSS PB NB ENB_I EN_I FBG VREF TL N1 N1M X3 X4 X5 NG}
 set column_x [expr {[llength $trunks] * $trunk_pitch + 1.5}]
 
-# Set the generator's offsets (gate pad above the diffusion, guard-ring metal below it, shift of
-# the diffusion with botc 0). They were read from its drawn devices, because it does not report them.
+# generator offsets
+# Take the gate pad rise, guard-ring drop and botc 0 shift from drawn devices, because the
+# generator does not report them.
 array set pad_rise {n 0.275 p 0.32}
 array set ring_drop {n 0.785 p 0.83}
 set ring_drop_open 0.475
 array set open_shift {n 0.155 p 0.18}
 
+# drawing helpers
 proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -68,7 +70,7 @@ proc place {inst type x y w l nf args} {
     getcell $cell child ll parent [um $x] [um $y]
     identify $inst
 
-    # Shift the device onto x y: getcell's lower left ignores the n-well overhang.
+    # Shift the device onto x y, because getcell's lower left ignores the n-well overhang.
     select cell $inst
     lassign [box values] llx lly
     move e [um [expr {$x - $llx * 0.005}]]
@@ -92,6 +94,7 @@ proc place {inst type x y w l nf args} {
     return $ury
 }
 
+# device geometry lookups
 proc get {inst key} { global dev; return [dict get $dev($inst) $key] }
 
 proc strip_x {inst k} {
@@ -202,8 +205,9 @@ bus xmb X4 0.7 {2}
 gates xmb N1M {0 1 2 3}
 ring xmb VSS
 
-# Place the mirror tops as M3T M4T M4T M3T, each half of M3T in its own diffusion.
-# The two share no node, so each net gets its own metal2 track across the row.
+# mirror tops
+# Place them as M3T M4T M4T M3T with each half of M3T in its own diffusion. The two share no
+# node, so each net gets its own metal2 track across the row.
 set x $column_x
 set top 0
 foreach {inst nf strips} {xm3ta 1 {X3 N1M} xm4t 2 {X4 N1 X4} xm3tb 1 {N1M X3}} {
@@ -218,9 +222,9 @@ foreach {inst nf strips} {xm3ta 1 {X3 N1M} xm4t 2 {X4 N1 X4} xm3tb 1 {N1M X3}} {
 }
 set y [expr {$top + $gap}]
 
-# Place the input pair as A B B A over B A A B in one n-well at TL, with a dummy at each end.
-# Each dummy has its own diffusion, gate and ring on TL, so N1 and N1M see none of it and LVS
-# drops it as shorted.
+# input pair
+# Place A B B A over B A A B in one n-well at TL with a dummy at each end. Tie each dummy's
+# diffusion, gate and ring to TL so that N1 and N1M see none of it and LVS drops it as shorted.
 foreach {row outer inner gate_a gate_b} {0 N1 N1M {0 3} {1 2} 1 N1M N1 {1 2} {0 3}} {
     set x $column_x
     foreach {inst nf} [list xdummy${row}a 1 xpair$row 4 xdummy${row}b 1] {
@@ -265,7 +269,7 @@ foreach {inst drain count} [lrange $rows 0 end-3] {
     rect nwell [get $inst llx] [get $inst top] [get $inst urx] [expr {[get $inst top] + $gap}]
 }
 
-# paint the trunks and label every one (ports and the inner nets TL, X3, X4, X5)
+# paint and label the trunks
 foreach net $trunks {
     set x [trunk_x $net]
     if {![info exists trunk_low($net)]} {

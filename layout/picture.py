@@ -20,7 +20,7 @@ view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
-# write a small PNG, kept under 100 kB by its size
+# write a PNG under 100 kB
 os.makedirs(os.path.dirname(png), exist_ok=True)
 view.save_image(png, 800, 800)
 size = os.path.getsize(png)

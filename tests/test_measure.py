@@ -1,9 +1,4 @@
-"""Tests of kenrail.measure on signals with known answers, and on broken inputs.
-
-Known answers come from closed forms (poles, exponentials, piecewise-linear signals) or, for the
-loop gain, from a linear ngspice deck (tests/cases/tian_loop.sp) whose return ratio is known in
-closed form. The command line is run through subprocess, as the benches run it.
-"""
+"""Tests of kenrail.measure."""
 
 import math
 import re
