@@ -284,7 +284,7 @@ end
 
 * divider resistors
 * Step the body by s_rb / sqrt(w l) and the heads by s_rh / sqrt(w), with the drawn width of
-* each resistor type.
+* each resistor type. The kit's body element is 0.247 um longer than the drawn l.
 set gi = 6
 set rw = 1.41
 foreach d xpass.xra1 xpass.xra2 xpass.xra3 xpass.xra4 xpass.xra5 xpass.xra6 xpass.xra7 xpass.xra8 xpass.xra9 xpass.xra10 xpass.xrb1 xpass.xrb2 xpass.xrb3 xpass.xrb4 xpass.xrb5 xpass.xrb6 xpass.xrb7 xpass.xrb8 xpass.xrb9 xpass.xrb10
