@@ -46,19 +46,23 @@ measurements. kenrail has no digital logic: EN is buffered by transistors in ken
 
 ## Enable
 
-EN goes through a Schmitt input on VIN. A low pulse on EN either is ignored or powers kenrail down,
-and the bias start-up fires after every pulse whatever its width. The Schmitt input can ignore a low pulse of 2 ns or less: in the bias_start bench the 2 ns pulse is ignored at ss_cold and disturbs the bias briefly at tt, and every pulse of 5 ns or more powers kenrail down and restarts it. The enpulse bench checks
-low pulses of 2 ns to 10 us at 1 mA at every corner, and VOUT is back within 12 mV of its final
-value in at most 2.05 us after each (row en_pulse, at most 3 us).
+EN goes through a Schmitt input on VIN. A low pulse on EN is either ignored or powers kenrail
+down, and after a power-down the bias start-up fires again whatever the pulse's width. The Schmitt
+input can ignore a low pulse of 2 ns or less. In the bias_start bench the 2 ns pulse is ignored at
+ss_cold and disturbs the bias briefly at tt, and every pulse of 5 ns or more powers kenrail down
+and restarts it. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA at every corner,
+and VOUT is back within 12 mV of its final value at most 2.05 us after each (row en_pulse, at
+most 3 us).
 
 ## Results
 
 Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 on this circuit, with the
 drawn core extracted (capacitance) and kenrail_pd, kenrail_pass and kenrail_cout from their
-schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). signoff prints
-"on the schematic" for every row because three cells are not drawn. Worst is the worst corner and
-load. Stretch rows gate nothing. The rows after the first fifteen are the project's own. Its verdict
-was SIGNOFF OPEN: every row it missed is in signoff/pending.
+schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). signoff's own
+table says "on the schematic" for these rows, and the View column gives what was simulated. Worst
+is the worst corner and load. Stretch rows gate nothing. The first fourteen rows are the
+specification's, the rest the project's own. The run's verdict was SIGNOFF OPEN: every row it
+missed is in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -98,7 +102,7 @@ core's own devices, whose names the extraction does not keep:
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
-| least saturation margin over 17 core devices, three loads | at least 50 mV | 53.7 mV | | schematic | `signoff run signoff/kenrail_core.toml` |
+| least saturation margin over 17 core devices, three loads | at least 50 mV | 53.7 mV | ff_hot, 5 mA (M1) | schematic | `signoff run signoff/kenrail_core.toml` |
 | compensation capacitance | at most 5 pF | 4.69 pF | ss_cold | schematic | same |
 | gm_o/gm_i of the buffers | at least 5 | 5.0002 | ff_hot | extracted | `signoff run signoff/kenrail_cbuf.toml` |
 | DC gain of stages 1 and 2 | at least 60 dB | 69.0 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
