@@ -65,6 +65,19 @@ in the README.
     gain and voids its runs, which signoff counts as an error and not a catch. The fault is judged
     on row sat_core of the core configuration, which it misses by 350 to 543 mV.
 
+### Rows that hold at their limits
+
+These rows are met on the extracted core but with little margin, in the whole signoff run of
+2026-12-25 and the cell configurations of the same day:
+
+| Row | Figure | Limit | Where |
+|---|---|---|---|
+| step_fast_ring | 0.499 | at most 0.5 | ff_hot |
+| cbuf_gm_ratio | 5.0002 | at least 5 | ff_hot |
+| en_pulse_restart | 0.98 us | at most 1 us | ss_cold |
+| iq | 116.3 uA | at most 120 uA | tt |
+| pm | 47.5 deg | at least 45 (50 hoped) | ff_hot, 50 uA |
+
 ### Numbers that moved from the plan
 
 | Item | Plan | Built | Reason |
