@@ -59,6 +59,8 @@ in the README.
     Fix: the tracks stop at their pins and the start-up nets take the nearest columns, the replica
     comparator is full scale, the servo has 8 units a side, and MI2 (L = 1) and MJ (L = 1.5) slew
     more slowly. Cost: wake at ss_cold from 1.9 to 2.1 us, en_pulse_restart 0.98 us at ss_cold.
+    PB still dips about 0.1 V below its running level at start-up at every corner, because Y
+    keeps about 60 fF of wiring. Placing MYP at the end of the pfet row would shorten it.
 30. **A short EN low pulse left the bias dead** (review finding C4). Fix: MXA arms the start-up in
     power-down, so a pulse that clamps PB and NB also re-arms it.
 31. **The planted sign slip of the outer buffer latches the regulator,** so the loop bench finds no
