@@ -698,6 +698,17 @@ def _cmd_overshoot(args):
     return [f"{args.name} = {_fig(peak * 1e3)}"], None
 
 
+def _window_parser(sub, command, help_text):
+    """Subcommand reading one signal of FILE over --from to --to, printed as --name."""
+    p = sub.add_parser(command, help=help_text)
+    p.add_argument("file")
+    p.add_argument("--from", dest="t0", type=_number, required=True)
+    p.add_argument("--to", dest="t1", type=_number, required=True)
+    p.add_argument("--name", required=True)
+    p.add_argument("--vec")
+    return p
+
+
 def _parser():
     parser = _Parser(prog="python3 -m kenrail.measure",
                      description="kenrail measurements on ngspice wrdata files",
@@ -740,31 +751,16 @@ def _parser():
     p.add_argument("--ring-max-mv", dest="ring_max_mv", type=_number)
     p.set_defaults(func=_cmd_step)
 
-    p = sub.add_parser("ring", help="peak-to-peak in mV with a limit")
-    p.add_argument("file")
-    p.add_argument("--from", dest="t0", type=_number, required=True)
-    p.add_argument("--to", dest="t1", type=_number, required=True)
+    p = _window_parser(sub, "ring", "peak-to-peak in mV with a limit")
     p.add_argument("--max-mv", dest="max_mv", type=_number, required=True)
-    p.add_argument("--name", required=True)
-    p.add_argument("--vec")
     p.set_defaults(func=_cmd_ring)
 
-    p = sub.add_parser("ringing", help="decay of the swings about the final value")
-    p.add_argument("file")
-    p.add_argument("--from", dest="t0", type=_number, required=True)
-    p.add_argument("--to", dest="t1", type=_number, required=True)
-    p.add_argument("--name", required=True)
-    p.add_argument("--vec")
+    p = _window_parser(sub, "ringing", "decay of the swings about the final value")
     p.add_argument("--hold", type=_number, default=0.2e-6)
     p.add_argument("--floor", type=_number, default=2e-3)
     p.set_defaults(func=_cmd_ringing)
 
-    p = sub.add_parser("overshoot", help="peak over the final value in mV")
-    p.add_argument("file")
-    p.add_argument("--from", dest="t0", type=_number, required=True)
-    p.add_argument("--to", dest="t1", type=_number, required=True)
-    p.add_argument("--name", required=True)
-    p.add_argument("--vec")
+    p = _window_parser(sub, "overshoot", "peak over the final value in mV")
     p.add_argument("--hold", type=_number, default=0.2e-6)
     p.set_defaults(func=_cmd_overshoot)
     return parser
