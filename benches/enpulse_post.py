@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from kenrail.measure import MeasureError, column, read_wrdata, settling_time  # noqa: E402
+from kenrail.measure import MeasureError, column, overshoot, read_wrdata, settling_time  # noqa: E402
 
 # EN pulses (fall, width) in s, as in benches/enpulse.sp
 PULSES = ((2e-6, 2e-9), (10e-6, 5e-9), (18e-6, 10e-9), (26e-6, 20e-9), (34e-6, 50e-9),
@@ -33,11 +33,13 @@ def main():
         return error(str(exc))
 
     worst = 0.0
+    worst_peak = 0.0
     for k, (fall, width) in enumerate(PULSES):
         rise = fall + width
         stop = PULSES[k + 1][0] if k + 1 < len(PULSES) else END
         try:
             res = settling_time(t, vout, rise, stop, band=BAND)
+            peak = overshoot(t, vout, rise, stop)
         except MeasureError as exc:
             return error(f"pulse of {width * 1e9:g} ns: {exc}")
         inside = (t >= fall) & (t <= stop)
@@ -51,10 +53,12 @@ def main():
         elif not res.settled:
             verdict = ", not settled"
         print(f"note: EN low {width * 1e9:g} ns at {fall * 1e6:g} us: back within 12 mV "
-              f"{recovery * 1e6:.4g} us after the rising edge, VOUT down to {lowest:.4g} V"
-              f"{verdict}", flush=True)
+              f"{recovery * 1e6:.4g} us after the rising edge, VOUT down to {lowest:.4g} V, "
+              f"{peak * 1e3:.4g} mV over final{verdict}", flush=True)
         worst = max(worst, recovery)
+        worst_peak = max(worst_peak, peak)
     print(f"t_recover_us = {worst * 1e6:.6g}", flush=True)
+    print(f"overshoot_mv = {worst_peak * 1e3:.6g}", flush=True)
     return 0
 
 

@@ -49,6 +49,11 @@ def main(argv):
         status |= measure(["ringing", data, "--from", repr(edge), "--to", repr(t1),
                            "--vec", "v(vout)", "--name", "ring"])
         sys.stdout.flush()
+
+        # judge N1M too, because a burst can ride on VOUT's slow tail without crossing final
+        status |= measure(["ringing", data, "--from", repr(edge), "--to", repr(t1),
+                           "--vec", "v(xdut.xloop.n1m)", "--name", "inner_ring"])
+        sys.stdout.flush()
     return status
 
 
