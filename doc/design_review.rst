@@ -79,7 +79,7 @@ configuration, 2026-12-25), unless the line names another run.
      - The loop through Co goes unstable as the load grows (second plan review).
      - breaks stability
      - Fixed buffer currents sized for 5 mA and the damper on N1 (second circuit).
-     - Row loop_ring (loop bench, four loads) and the step and step_fast ringing rows: loop_ring at most 3e-7 mV at all four loads, ring ratio at most 0.27 after 1 us edges and 0.499 after 100 ns edges (ff_hot, at the limit).
+     - Row loop_ring (loop bench, four loads) and the step and step_fast ringing rows: loop_ring at most 3e-7 mV at all four loads, ring ratio at most 0.27 after 1 us edges and 0.499 after 100 ns edges (ff_hot, at the limit); N1M still rings near 30 MHz after the 100 ns load-up edge (item 32, pending).
    * - S2
      - A phase margin at the FBD/FBG break cannot see an unstable local loop.
      - hides faults
@@ -97,7 +97,10 @@ configuration, 2026-12-25), unless the line names another run.
      - hides an instability
      - As C1.
      - Benches ``step`` and ``step_fast`` (100 ns edges), rows step_ring_growth, step_fast_ring
-       and their counts: ring ratio at most 0.27 (1 us edges) and 0.499 (100 ns edges, ff_hot), at most 5 turning points. On the extracted core before the damper went to 10 kohm, 5 mA oscillated near 37 MHz (design notes).
+       and their counts on VOUT, and step_inner_ring, step_fast_inner_ring and their counts on
+       N1M. Met after 1 us edges. After 100 ns edges VOUT's rows are met (ratio 0.499 at ff_hot)
+       but N1M rings near 30 MHz for about 0.3 us (ratio 0.87, 16 turning points at ss_cold),
+       missed and pending (design notes, item 32).
    * - C3
      - VOUT sigma 65 mV from the buffers' ratioed replicas and the NG-sense sources.
      - breaks vout_sigma
@@ -108,8 +111,10 @@ configuration, 2026-12-25), unless the line names another run.
      - A short EN low pulse left the bias dead with VOUT at 0 V.
      - breaks the product
      - The start-up is armed in power-down (MXA), whatever the pulse's width.
-     - Bench ``enpulse`` (2 ns to 10 us at 1 mA, row en_pulse) and row en_pulse_restart:
-       recovery at most 2.05 us (ss_cold, limit 3 us), bias restart at most 0.98 us (ss_cold, limit 1 us).
+     - Bench ``enpulse`` (2 ns to 10 us at 1 mA, rows en_pulse and en_pulse_overshoot) and row
+       en_pulse_restart: recovery at most 2.05 us (ss_cold, limit 3 us), bias restart at most
+       0.98 us (ss_cold, limit 1 us). The bias never stays dead, but VOUT overshoots up to 248 mV
+       after short pulses (tt), missed and pending (design notes, item 33).
    * - C5
      - Stage-1 tail 8 mV over VDSAT at ss_cold, inner sink cascodes 19 mV.
      - costs margin

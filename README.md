@@ -47,12 +47,13 @@ measurements. kenrail has no digital logic: EN is buffered by transistors in ken
 ## Enable
 
 EN goes through a Schmitt input on VIN. A low pulse on EN is either ignored or powers kenrail
-down, and after a power-down the bias start-up fires again whatever the pulse's width. The Schmitt
-input can ignore a low pulse of 2 ns or less. In the bias_start bench the 2 ns pulse is ignored at
-ss_cold and disturbs the bias briefly at tt, and every pulse of 5 ns or more powers kenrail down
-and restarts it. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA at every corner,
-and VOUT is back within 12 mV of its final value at most 2.05 us after each (row en_pulse, at
-most 3 us).
+down, and after a power-down the bias start-up fires again whatever the pulse's width. At ss_cold
+a 2 ns pulse is ignored. At tt a 2 ns pulse half powers kenrail down: VOUT falls to 0.28 V under
+the 1 mA bank and overshoots 248 mV on recovery. Every pulse of 5 ns or more powers kenrail down
+and restarts it, and at ff_hot the recovery overshoots by 211 mV after a 2 ns pulse, falling to
+13 mV after 10 us. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA at every corner.
+VOUT is back within 12 mV of its final value at most 2.05 us after each (row en_pulse, at most
+3 us), but the overshoot row en_pulse_overshoot (at most 60 mV) is missed and pending.
 
 ## Results
 
@@ -97,6 +98,18 @@ missed is in signoff/pending.
 | running bias current over its design value | at least 0.5 | 0.76706 |  | ss_cold | 0.76706 | 1.3425 | extracted core | met |
 | bias back within 5% of its running current after EN low pulses of 2 ns to 10 us | at most 1 | 0.98032 | us | ss_cold | 0 | 0.98032 | extracted core | met |
 
+Rows added after that run, from `signoff sim signoff/kenrail.toml BENCH --corner
+tt,ss_cold,ff_hot` of the step, step_fast and enpulse benches the same day on the same circuit
+(extracted core):
+
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| step_inner_ring: swing ratio of N1M after each 1 us load edge | at most 0.5 | 0.424 | ff_hot | extracted core | met |
+| step_inner_ring_count: turning points of N1M after each 1 us load edge | at most 8 | 4 | tt | extracted core | met |
+| step_fast_inner_ring: swing ratio of N1M after each 100 ns load edge | at most 0.5 | 0.874 | ss_cold | extracted core | missed, pending |
+| step_fast_inner_ring_count: turning points of N1M after each 100 ns load edge | at most 8 | 16 | ss_cold | extracted core | missed, pending |
+| en_pulse_overshoot: VOUT over final after EN low pulses of 2 ns to 10 us | at most 60 mV | 248 mV | tt | extracted core | missed, pending |
+
 Rows of the core alone come from the other configurations, run the same day. They are read on the
 core's own devices, whose names the extraction does not keep:
 
@@ -108,9 +121,10 @@ core's own devices, whose names the extraction does not keep:
 | DC gain of stages 1 and 2 | at least 60 dB | 69.0 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
 | bias start-up on the drawn bias | at most 1 us | 0.79 us | ss_cold | extracted | `signoff run signoff/kenrail_bias.toml` |
 
-Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 26.3 mV against 10 mV. The buffers'
-sources and sinks are too small for it (design notes, Offset by function). The Verilog-A model,
-its hundred frames and the datasheet are not built.
+Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 26.3 mV against 10 mV, because the
+buffers' sources and sinks are too small for it (design notes, Offset by function). A 30 MHz burst
+on N1M after the 100 ns load-up edge, and VOUT's overshoot after short EN pulses (design notes,
+items 32 and 33). The Verilog-A model, its hundred frames and the datasheet are not built.
 
 ## Layout
 

@@ -67,6 +67,26 @@ in the README.
     gain and voids its runs, which signoff counts as an error and not a catch. The fault is judged
     on row sat_core of the core configuration, which it misses by 350 to 543 mV.
 
+### Found on the plots, not fixed yet
+
+32. **A 30 MHz burst follows the 100 ns load-up edge** at tt and ss_cold. VOUT dips to about 0.4 V
+    in the edge and overshoots to 1.33 to 1.38 V as the loop recovers. N1M, SO and SI then ring
+    near 30 MHz for about 0.3 us (about ten cycles at ss_cold) while VOUT climbs its slow tail.
+    The VOUT ring figures pass, because the ring never crosses VOUT's final value. The step benches
+    now also judge N1M (rows step_inner_ring, step_fast_inner_ring and their counts). Those rows
+    hold after 1 us edges (ratio at most 0.42, at most 4 turning points) and fail after 100 ns
+    edges (ratio 0.87 and 16 turning points at ss_cold). This is the inner-loop mode of item 27
+    under large signal. Not fixed.
+33. **Short EN low pulses make VOUT overshoot.** A 2 ns pulse at tt half powers kenrail down (VOUT
+    falls to 0.28 V under the 1 mA bank) and VOUT then overshoots 248 mV. At ff_hot the
+    overshoot is 211 mV after 2 ns and falls with the pulse's width to 13 mV after 10 us, the
+    wake's own figure. A short pulse probably restarts the core from a partly parked state, which
+    has not been analysed yet. The enpulse bench now prints the overshoot (row
+    en_pulse_overshoot, at most 60 mV), which fails at tt and ff_hot. Not fixed.
+
+Both figures are from `signoff sim signoff/kenrail.toml step_fast` (and `step`, `enpulse`)
+`--corner tt,ss_cold,ff_hot` of 2026-12-25 on the extracted core.
+
 ### Rows that hold at their limits
 
 These rows are met on the extracted core but with little margin, in the whole signoff run of
