@@ -46,14 +46,12 @@ def main(argv):
                                "--ring-window", repr(RING_WINDOW),
                                "--ring-max-mv", repr(RING_MAX_MV)])
         sys.stdout.flush()
-        status |= measure(["ringing", data, "--from", repr(edge), "--to", repr(t1),
-                           "--vec", "v(vout)", "--name", "ring"])
-        sys.stdout.flush()
 
         # judge N1M too, because a burst can ride on VOUT's slow tail without crossing final
-        status |= measure(["ringing", data, "--from", repr(edge), "--to", repr(t1),
-                           "--vec", "v(xdut.xloop.n1m)", "--name", "inner_ring"])
-        sys.stdout.flush()
+        for vec, figure in (("v(vout)", "ring"), ("v(xdut.xloop.n1m)", "inner_ring")):
+            status |= measure(["ringing", data, "--from", repr(edge), "--to", repr(t1),
+                               "--vec", vec, "--name", figure])
+            sys.stdout.flush()
     return status
 
 
