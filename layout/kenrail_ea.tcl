@@ -39,27 +39,7 @@ set ring_drop_open 0.475
 array set open_shift {n 0.155 p 0.18}
 
 # drawing helpers
-proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc trunk_x {net} {
-    global trunks trunk_pitch
-    return [expr {0.6 + [lsearch -exact $trunks $net] * $trunk_pitch}]
-}
+source layout/lib/draw.tcl
 
 # place a generated device with its lower-left corner at x y
 proc place {inst type x y w l nf args} {
@@ -92,17 +72,6 @@ proc place {inst type x y w l nf args} {
         llx $llx urx $urx top $ury]
     puts "placed $inst ($type w=$w l=$l nf=$nf) at [format %.2f,%.2f $llx $lly]"
     return $ury
-}
-
-# device geometry lookups
-proc get {inst key} { global dev; return [dict get $dev($inst) $key] }
-
-proc strip_x {inst k} {
-    return [expr {[get $inst ox] + ($k - [get $inst nf] / 2.0) * [get $inst pitch]}]
-}
-
-proc gate_x {inst k} {
-    return [expr {[get $inst ox] + ($k - ([get $inst nf] - 1) / 2.0) * [get $inst pitch]}]
 }
 
 # run metal2 from a device to its net's trunk and drop a via2 there
@@ -140,27 +109,6 @@ proc gates {inst net fingers {side pad} {join 1}} {
         foreach k $fingers { via1 [gate_x $inst $k] $y }
     }
     line $net $y [expr {$last + 0.13}]
-}
-
-# tie the guard ring's bottom metal to its net
-proc ring {inst net} {
-    set x [expr {[get $inst llx] + 0.7}]
-    via1 $x [get $inst ring]
-    line $net [get $inst ring] [expr {$x + 0.13}]
-}
-
-# extend source strips down to the guard ring (devices placed with botc 0)
-proc drop {inst strips} {
-    foreach k $strips {
-        set x [strip_x $inst $k]
-        rect metal1 [expr {$x - 0.115}] [get $inst ring] [expr {$x + 0.115}] [expr {[get $inst dbot] + 0.1}]
-    }
-}
-
-proc seq {first last {step 1}} {
-    set out {}
-    for {set k $first} {$k <= $last} {incr k $step} { lappend out $k }
-    return $out
 }
 
 # start an empty top cell
