@@ -9,6 +9,10 @@ in the README.
 
 ## Second circuit and its layout
 
+Items 21 to 26 come from `signoff sim` runs on the schematic, 2026-12-24 and 2026-12-25, of
+variants that were not all kept. Items 27 to 31 come from runs on the extraction on 2026-12-25,
+some on copies of the extracted netlists with values edited, as item 27 says.
+
 ### Matching and currents
 
 21. **The first cut latched at ss_cold.** Its sources and sinks were long devices (L = 4 and 9)
