@@ -16,7 +16,7 @@ C {devices/opin.sym} -380 -80 0 0 {name=p5 lab=ENB_I}
 C {devices/opin.sym} -380 -50 0 0 {name=p6 lab=NG}
 C {devices/opin.sym} -380 -20 0 0 {name=p7 lab=PB}
 C {devices/opin.sym} -380 10 0 0 {name=p8 lab=NB}
-T {SCHMITT on VIN reading EN: S = not EN, about 0.5 V of hysteresis} 80 -200 0 0 0.2 0.2 {}
+T {SCHMITT on VIN reading ENF: S = not EN, about 0.5 V of hysteresis} 80 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 -200 0 0 {name=MP1
 L=0.5
 W=1
@@ -32,7 +32,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 -230 0 1 {name=l1 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 500 -200 0 0 {name=l2 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 500 -200 0 0 {name=l2 sig_type=std_logic lab=ENF}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l3 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 540 -200 0 1 {name=l4 sig_type=std_logic lab=VIN}
 T {input stack, high-Vt: no current with EN 0.36 V below VIN} 500 -155 0 0 0.15 0.15 {}
@@ -51,7 +51,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 -230 0 1 {name=l5 sig_type=std_logic lab=P1}
-C {devices/lab_pin.sym} 920 -200 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=l6 sig_type=std_logic lab=ENF}
 C {devices/lab_pin.sym} 960 -170 0 1 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 960 -200 0 1 {name=l8 sig_type=std_logic lab=VIN}
 T {input stack, upper pfet} 920 -155 0 0 0.15 0.15 {}
@@ -70,7 +70,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 -230 0 1 {name=l9 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 1340 -200 0 0 {name=l10 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1340 -200 0 0 {name=l10 sig_type=std_logic lab=ENF}
 C {devices/lab_pin.sym} 1380 -170 0 1 {name=l11 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1380 -200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {input stack, upper nfet} 1340 -155 0 0 0.15 0.15 {}
@@ -89,7 +89,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1800 -230 0 1 {name=l13 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 1760 -200 0 0 {name=l14 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1760 -200 0 0 {name=l14 sig_type=std_logic lab=ENF}
 C {devices/lab_pin.sym} 1800 -170 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1800 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {input stack, lower nfet} 1760 -155 0 0 0.15 0.15 {}
@@ -354,3 +354,75 @@ C {devices/capa.sym} 1780 280 0 0 {name=CWE2 m=1 value=3f footprint=1206 device=
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l73 sig_type=std_logic lab=E2}
 C {devices/lab_pin.sym} 1780 310 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {estimated wire load of E2} 1760 325 0 0 0.15 0.15 {}
+T {EN FILTER: ENF follows EN up through RF and CF (about 60 ns) and drops at once when EN falls,} 80 400 0 0 0.2 0.2 {}
+T {so every EN low pulse of 1 ns or more powers kenrail down for at least 60 ns and never half way} 80 424 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 480 0 0 {name=RF
+L=32
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 450 0 1 {name=lfr1 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 100 510 0 1 {name=lfr2 sig_type=std_logic lab=ENF}
+C {devices/lab_pin.sym} 80 480 0 0 {name=lfr3 sig_type=std_logic lab=VSS}
+T {235 kohm: with CF, the wake starts 60 to 70 ns after EN rises} 80 525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 480 0 0 {name=CF model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 450 0 0 {name=lfc1 sig_type=std_logic lab=ENF}
+C {devices/lab_pin.sym} 520 510 0 0 {name=lfc2 sig_type=std_logic lab=VSS}
+T {0.26 pF} 500 525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 940 480 0 0 {name=MQP
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 450 0 1 {name=lfMQPd sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 920 480 0 0 {name=lfMQPg sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 960 510 0 1 {name=lfMQPs sig_type=std_logic lab=ENQ}
+C {devices/lab_pin.sym} 960 480 0 1 {name=lfMQPb sig_type=std_logic lab=VIN}
+T {ENQ = not EN; high-Vt: no current with EN 0.36 V below VIN} 920 525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 480 0 0 {name=MQN
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 450 0 1 {name=lfMQNd sig_type=std_logic lab=ENQ}
+C {devices/lab_pin.sym} 1340 480 0 0 {name=lfMQNg sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1380 510 0 1 {name=lfMQNs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 480 0 1 {name=lfMQNb sig_type=std_logic lab=VSS}
+T {ENQ inverter} 1340 525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 480 0 0 {name=MND
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 450 0 1 {name=lfMNDd sig_type=std_logic lab=ENF}
+C {devices/lab_pin.sym} 1760 480 0 0 {name=lfMNDg sig_type=std_logic lab=ENQ}
+C {devices/lab_pin.sym} 1800 510 0 1 {name=lfMNDs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 480 0 1 {name=lfMNDb sig_type=std_logic lab=VSS}
+T {empties CF within 1 ns of the EN fall} 1760 525 0 0 0.15 0.15 {}

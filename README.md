@@ -46,14 +46,15 @@ measurements. kenrail has no digital logic: EN is buffered by transistors in ken
 
 ## Enable
 
-EN goes through a Schmitt input on VIN. A low pulse on EN is either ignored or powers kenrail
-down, and after a power-down the bias start-up fires again whatever the pulse's width. At ss_cold
-a 2 ns pulse is ignored. At tt a 2 ns pulse half powers kenrail down: VOUT falls to 0.28 V under
-the 1 mA bank and overshoots 248 mV on recovery. Every pulse of 5 ns or more powers kenrail down
-and restarts it, and at ff_hot the recovery overshoots by 211 mV after a 2 ns pulse, falling to
-13 mV after 10 us. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA at every corner.
-VOUT is back within 12 mV of its final value at most 2.05 us after each (row en_pulse, at most
-3 us), but the overshoot row en_pulse_overshoot (at most 60 mV) is missed and pending.
+EN goes through an RC filter and a Schmitt input on VIN. A falling EN empties the filter's
+capacitor within 1 ns, so power-down starts at once, and the capacitor then recharges through
+235 kohm once EN is high again. Every EN low pulse of 1 ns or more therefore powers kenrail down
+for at least 60 ns, and the wake starts 60 to 70 ns after EN rises. You need not hold EN low for
+any minimum time, and a glitch cannot leave kenrail half powered down. After each power-down the
+bias start-up fires again, whatever the pulse's width. The enpulse bench applies low pulses of
+2 ns to 10 us at 1 mA with the bank on, at every corner. VOUT is back within 12 mV of its final
+value at most 2.12 us after each pulse (row en_pulse, at most 3 us) and overshoots by at most
+45 mV, at ff_hot after the shortest pulses (row en_pulse_overshoot, at most 60 mV).
 
 ## Results
 

@@ -81,15 +81,28 @@ some on copies of the extracted netlists with values edited, as item 27 says.
     hold after 1 us edges (ratio at most 0.42, at most 4 turning points) and fail after 100 ns
     edges (ratio 0.87 and 16 turning points at ss_cold). This is the inner-loop mode of item 27
     under large signal. Not fixed.
-33. **Short EN low pulses make VOUT overshoot.** A 2 ns pulse at tt half powers kenrail down (VOUT
-    falls to 0.28 V under the 1 mA bank) and VOUT then overshoots 248 mV. At ff_hot the
-    overshoot is 211 mV after 2 ns and falls with the pulse's width to 13 mV after 10 us, the
-    wake's own figure. A short pulse probably restarts the core from a partly parked state, which
-    has not been analysed yet. The enpulse bench now prints the overshoot (row
-    en_pulse_overshoot, at most 60 mV), which fails at tt and ff_hot. Not fixed.
 
-Both figures are from `signoff sim signoff/kenrail.toml step_fast` (and `step`, `enpulse`)
+The figures are from `signoff sim signoff/kenrail.toml step_fast` (and `step`)
 `--corner tt,ss_cold,ff_hot` of 2026-12-25 on the extracted core.
+
+### Enable
+
+33. **Short EN low pulses made VOUT overshoot.** A 2 ns pulse at tt gave a runt on EN_I that half
+    powered kenrail down (VOUT fell to 0.28 V under the 1 mA bank) and VOUT then overshot 248 mV.
+    At ff_hot every pulse powered kenrail down, but the short ones left N1, SI and the buffers'
+    gate-bias lines (VCP, VBO, VBI) partly charged, so stage 2 pulled NG down before the buffers
+    were biased and VOUT overshot 211 mV after 2 ns, falling with the width to 13 mV after 10 us.
+    Fix: the Schmitt input reads ENF, which an inverter (MQP, MQN) and MND empty within 1 ns of
+    the EN fall and which recharges through RF (235 kohm) and CF (0.26 pF). Every low pulse of
+    1 ns or more now powers kenrail down for at least 60 ns, and the overshoot is at most 45 mV
+    (ff_hot, 2 ns). Cost: the wake starts 60 to 70 ns later (2.22 us at ss_cold) and bias_start
+    reads 0.85 us at ss_cold (was 0.79). en_pulse_restart fell from 0.98 to 0.68 us, because no
+    pulse leaves the bias half parked any more. A first try put the RC filter in EN's path both
+    ways. It ignored pulses of up to 45 to 150 ns, depending on the corner, but it also delayed the
+    power-down. When the 5 mA bank switched off with EN, the loop went on driving the pass device
+    for those 80 ns, and VOUT rose to 1.7 V. These figures are from `signoff sim
+    signoff/kenrail.toml enpulse wake bias_start pd --corner tt,ss_cold,ff_hot` of 2026-12-25 on
+    the extracted core. The first try was run on a copy of the netlists.
 
 ### Rows that hold at their limits
 
@@ -100,7 +113,6 @@ These rows are met on the extracted core but with little margin, in the whole si
 |---|---|---|---|
 | step_fast_ring | 0.499 | at most 0.5 | ff_hot |
 | cbuf_gm_ratio | 5.0002 | at least 5 | ff_hot |
-| en_pulse_restart | 0.98 us | at most 1 us | ss_cold |
 | iq | 116.3 uA | at most 120 uA | tt |
 | pm | 47.5 deg | at least 45 (50 hoped) | ff_hot, 50 uA |
 
