@@ -110,11 +110,12 @@ configuration, 2026-12-25), unless the line names another run.
    * - C4
      - A short EN low pulse left the bias dead with VOUT at 0 V.
      - breaks the product
-     - The start-up is armed in power-down (MXA), whatever the pulse's width.
+     - The start-up is armed in power-down (MXA), whatever the pulse's width. EN is read through
+       a filter that empties at once when EN falls and recharges in about 60 ns, so every low
+       pulse of 1 ns or more powers kenrail down for at least 60 ns (design notes, item 33).
      - Bench ``enpulse`` (2 ns to 10 us at 1 mA, rows en_pulse and en_pulse_overshoot) and row
-       en_pulse_restart: recovery at most 2.05 us (ss_cold, limit 3 us), bias restart at most
-       0.98 us (ss_cold, limit 1 us). The bias never stays dead, but VOUT overshoots up to 248 mV
-       after short pulses (tt), missed and pending (design notes, item 33).
+       en_pulse_restart: recovery at most 2.12 us (ss_cold, limit 3 us), overshoot at most 45 mV
+       (ff_hot, limit 60 mV), bias restart at most 0.68 us (ss_cold, limit 1 us).
    * - C5
      - Stage-1 tail 8 mV over VDSAT at ss_cold, inner sink cascodes 19 mV.
      - costs margin
