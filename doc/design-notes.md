@@ -170,7 +170,24 @@ sinks are where the built circuit departs from the plan (table above).
   need their own local gate lines fed by a few tens of uA, which the ground-current row (116 of
   120 uA) does not leave.
   The mirror tops (W = 4, L = 1) are the next term (7.9 mV) and can grow at some cost to the N1M
-  pole. Both are open.
+  pole.
+- Attempt 5, degenerated sources and sinks on local gate lines (not adopted). The sources became
+  W = 4, L = 2 units (33) over 6.0 kohm of res_high_po_5p73, the sinks W = 2, L = 4 units (30)
+  over 3.4 kohm, both on local lines PBD and NBD. Degenerated replicas fed by NB units set those
+  lines, and two level detectors pull them in at a wake, so no port changes. The mirror tops went
+  to W = 6. The offset bench gives 8.8 mV (sources and sinks 5.7 mV, mirror 6.4 mV), and 30
+  samples on the schematic give 6.8 mV, with iq 118.2 uA, pm 46.5 deg and sat_core 51.7 mV.
+  kenrail_cbuf was drawn again for it (93 x 453 um against 70 x 242 um), DRC clean and LVS
+  matched, with cbuf_gm_ratio 5.04 at ff_hot. On its extraction a whole signoff run gave
+  vout_sigma 9.75 mV at 1 mA and at 5 mA, but at ss_cold the loop oscillates near 29 MHz at
+  5 mA. The loop bench finds a 175 deg phase step between 28 and 30 MHz, the wake overshoots
+  384 mV, the 100 ns load edge leaves 274 turning points and EN pulses overshoot 399 mV. The
+  drawing adds 64 fF on SI and about 20 fF on each of SID and ND (the nodes of item 27), and on
+  the schematic the 28 MHz mode was already less damped than in the kept circuit (29 turning
+  points of N1M after the 100 ns edge at ss_cold, against 18). A 7 or a 14 kohm damper
+  resistor still oscillated. The inner mode of item 32 has to be damped before this change can
+  be adopted. These figures come from `signoff sim` on the schematic and one whole `signoff run`
+  on the drawn version, 2026-12-25.
 
 ## First circuit
 
