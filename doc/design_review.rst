@@ -28,7 +28,7 @@ configuration, 2026-12-25), unless the line names another run.
      - breaks vout_sigma
      - Budget recounted; equal buffer currents so that common errors cancel (see C3).
      - Bench ``mc``, rows vout_sigma and vout_sigma_5ma, and bench ``offset`` of the core
-       configuration: missed, 26.3 mV at 1 mA and at 5 mA against 10 mV; the offset bench gives 24.9 mV, 23.5 mV of it from the buffers' sources and sinks (pending, with the breakdown in the design notes).
+       configuration: missed, 27.9 mV at 1 mA and at 5 mA against 10 mV; the offset bench gives 24.9 mV, 23.5 mV of it from the buffers' sources and sinks (pending, with the breakdown in the design notes).
    * - R3
      - A beta multiplier's zero-current solution, left alone by an edge-triggered start-up,
        would give .op benches a dead bias.
@@ -99,14 +99,15 @@ configuration, 2026-12-25), unless the line names another run.
      - Benches ``step`` and ``step_fast`` (100 ns edges), rows step_ring_growth, step_fast_ring
        and their counts on VOUT, and step_inner_ring, step_fast_inner_ring and their counts on
        N1M. Met after 1 us edges. After 100 ns edges VOUT's rows are met (ratio 0.499 at ff_hot)
-       but N1M rings near 30 MHz for about 0.3 us (ratio 0.87, 16 turning points at ss_cold),
-       missed and pending (design notes, item 32).
+       but N1M rings near 28 MHz for about 0.3 us (ratio 0.87, 16 turning points at ss_cold),
+       missed and pending. The local loop through Co has about 10 deg of margin at 5 mA
+       (design notes, item 32).
    * - C3
      - VOUT sigma 65 mV from the buffers' ratioed replicas and the NG-sense sources.
      - breaks vout_sigma
      - Replicas and sense sources removed; equal buffer currents from repeated bias units.
        The units are smaller than the plan's 800 um² (design notes), so the row is still missed.
-     - Benches ``mc`` (1 mA and 5 mA, 30 samples) and ``offset``: 26.3 mV at 1 mA and at 5 mA against 10 mV; the offset bench gives 24.9 mV, 23.5 mV of it from the buffers' sources and sinks.
+     - Benches ``mc`` (1 mA and 5 mA, 30 samples) and ``offset``: 27.9 mV at 1 mA and at 5 mA against 10 mV; the offset bench gives 24.9 mV, 23.5 mV of it from the buffers' sources and sinks.
    * - C4
      - A short EN low pulse left the bias dead with VOUT at 0 V.
      - breaks the product

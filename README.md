@@ -56,6 +56,11 @@ bias start-up fires again, whatever the pulse's width. The enpulse bench applies
 value at most 2.12 us after each pulse (row en_pulse, at most 3 us) and overshoots by at most
 45 mV, at ff_hot after the shortest pulses (row en_pulse_overshoot, at most 60 mV).
 
+The pass device conducts until NG is clamped to VIN, about 20 ns after EN falls. If the bank
+stops drawing at the same moment, VOUT jumps by up to 0.31 V (to 1.51 V at ss_cold after a 5 mA
+frame, in the wake bench) and then decays through the divider. Stop the bank's load after EN
+falls, or allow for the jump.
+
 ## Results
 
 Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 on this circuit, with the
@@ -71,19 +76,19 @@ missed is in signoff/pending.
 | VOUT at 1 mA, typical corner | at least 1.188, at most 1.212 | 1.1976 | V | tt iload=0.001 | 1.1976 | 1.1976 | extracted core | met |
 | VOUT from 50 uA to 5 mA, every corner | at least 1.164, at most 1.236 | 1.1914 | V | ff_hot iload=0.005 | 1.1914 | 1.1984 | extracted core | met |
 | loop phase margin, 50 uA to 5 mA, 100 pF | at least 45 | 47.458 | deg | ff_hot iload=5e-05 | 47.458 | 78.655 | extracted core | met |
-| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 2.1519 | us | ss_cold iload=0.001 | 0.80085 | 2.1519 | extracted core | met |
+| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 2.2189 | us | ss_cold iload=0.001 | 0.8613 | 2.2189 | extracted core | met |
 | VOUT dip, load step 50 uA to 5 mA in 1 us | at most 200 | 143.95 | mV | ff_hot | 97.359 | 143.95 | extracted core | met |
 | VOUT peak, load step 5 mA to 50 uA in 1 us | at most 200 | 87.897 | mV | ff_hot | 81.059 | 87.897 | extracted core | met |
 | DC load regulation, 50 uA to 5 mA | at most 20 | 0.573 | mV | ff_hot | 0.127 | 0.573 | extracted core | met |
 | ground current at 50 uA load, load excluded | at most 120 | 116.3 | uA | tt iload=5e-05 | 116.3 | 116.3 | extracted core | met |
-| power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0020272 | uA | tt temp=85 | 0.0020272 | 0.0020272 | extracted core | met |
-| VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 26.278 | mV | tt iload=0.001, sigma of 30 samples | 26.278 | 26.278 | extracted core | missed, pending |
-| bias from zero to within 5% of its final current | at most 1 | 0.78677 | us | ss_cold | 0 | 0.78677 | extracted core | met |
+| power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0020328 | uA | tt temp=85 | 0.0020328 | 0.0020328 | extracted core | met |
+| VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 27.912 | mV | tt iload=0.001, sigma of 30 samples | 27.912 | 27.912 | extracted core | missed, pending |
+| bias from zero to within 5% of its final current | at most 1 | 0.85209 | us | ss_cold | 0 | 0.85209 | extracted core | met |
 | model wake-up time against the transistors | at most 15 |  | % |  |  |  |  | not built, pending |
 | supply rejection at 100 kHz, 5 mA | at least 30 | 22.357 | dB | ss_cold iload=0.005 | 22.357 | 25.267 | extracted core | missed, stretch (gates nothing) |
-| wake-up within 1.5 us | at most 1.5 | 2.1519 | us | ss_cold iload=0.001 | 0.80085 | 2.1519 | extracted core | missed, stretch (gates nothing) |
-| VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 3e-07 | mV | ff_hot iload=5e-05 | 0 | 3e-07 | extracted core | met |
-| VOUT peak above its final value after each wake, 1 mA | at most 60 | 13.341 | mV | ff_hot iload=0.001 | 2.2727e-06 | 13.341 | extracted core | met |
+| wake-up within 1.5 us | at most 1.5 | 2.2189 | us | ss_cold iload=0.001 | 0.8613 | 2.2189 | extracted core | missed, stretch (gates nothing) |
+| VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 2e-07 | mV | tt iload=5e-05 | 1e-07 | 2e-07 | extracted core | met |
+| VOUT peak above its final value after each wake, 1 mA | at most 60 | 13.001 | mV | ff_hot iload=0.001 | 2.265e-06 | 13.001 | extracted core | met |
 | largest ratio of successive half-cycle swings of VOUT about its final value after each wake (about 1 lasting, above 1 growing) | at most 0.5 | 0 |  | tt iload=0.001 | 0 | 0 | extracted core | met |
 | turning points of VOUT more than 2 mV off its final value after each wake | at most 8 | 2 |  | ff_hot iload=0.001 | 1 | 2 | extracted core | met |
 | VOUT peak to peak over the last 2 us of the 5 mA hold after the load step up | at most 5 | 1e-07 | mV | tt | 1e-07 | 1e-07 | extracted core | met |
@@ -92,24 +97,17 @@ missed is in signoff/pending.
 | turning points of VOUT more than 2 mV off its final value after each 1 us load edge | at most 8 | 3 |  | tt | 1 | 3 | extracted core | met |
 | largest ratio of successive half-cycle swings of VOUT after each 100 ns load edge, 50 uA to 5 mA and back | at most 0.5 | 0.49891 |  | ff_hot | 0.25203 | 0.49891 | extracted core | met |
 | turning points of VOUT more than 2 mV off its final value after each 100 ns load edge | at most 8 | 5 |  | ff_hot | 3 | 5 | extracted core | met |
-| worst recovery of VOUT into 12 mV of final after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 3 | 2.0516 | us | ss_cold | 0.97549 | 2.0516 | extracted core | met |
-| VOUT sigma at 5 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 26.278 | mV | tt iload=0.005, sigma of 30 samples | 26.278 | 26.278 | extracted core | missed, pending |
+| largest ratio of successive half-cycle swings of N1M after each 1 us load edge | at most 0.5 | 0.4244 |  | ff_hot | 0 | 0.4244 | extracted core | met |
+| turning points of N1M more than 2 mV off its final value after each 1 us load edge | at most 8 | 4 |  | tt | 2 | 4 | extracted core | met |
+| largest ratio of successive half-cycle swings of N1M after each 100 ns load edge | at most 0.5 | 0.87357 |  | ss_cold | 0 | 0.87357 | extracted core | missed, pending |
+| turning points of N1M more than 2 mV off its final value after each 100 ns load edge | at most 8 | 16 |  | ss_cold | 2 | 16 | extracted core | missed, pending |
+| VOUT peak above its final value after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 60 | 44.789 | mV | ff_hot | 2.3754 | 44.789 | extracted core | met |
+| worst recovery of VOUT into 12 mV of final after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 3 | 2.1176 | us | ss_cold | 1.0308 | 2.1176 | extracted core | met |
+| VOUT sigma at 5 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 27.916 | mV | tt iload=0.005, sigma of 30 samples | 27.916 | 27.916 | extracted core | missed, pending |
 | pass device \|VDS\| - \|VDSAT\| at 5 mA | at least 50 | 144.15 | mV | ss_cold | 144.15 | 484.04 | extracted core | met |
-| start-up branch current once running, as a share of the bias | at most 1 | 0.41093 | % | ff_hot | 0.32181 | 0.41093 | extracted core | met |
-| running bias current over its design value | at least 0.5 | 0.76706 |  | ss_cold | 0.76706 | 1.3425 | extracted core | met |
-| bias back within 5% of its running current after EN low pulses of 2 ns to 10 us | at most 1 | 0.98032 | us | ss_cold | 0 | 0.98032 | extracted core | met |
-
-Rows added after that run, from `signoff sim signoff/kenrail.toml BENCH --corner
-tt,ss_cold,ff_hot` of the step, step_fast and enpulse benches the same day on the same circuit
-(extracted core):
-
-| Row | Limit | Worst | Where | View | Status |
-|---|---|---|---|---|---|
-| step_inner_ring: swing ratio of N1M after each 1 us load edge | at most 0.5 | 0.424 | ff_hot | extracted core | met |
-| step_inner_ring_count: turning points of N1M after each 1 us load edge | at most 8 | 4 | tt | extracted core | met |
-| step_fast_inner_ring: swing ratio of N1M after each 100 ns load edge | at most 0.5 | 0.874 | ss_cold | extracted core | missed, pending |
-| step_fast_inner_ring_count: turning points of N1M after each 100 ns load edge | at most 8 | 16 | ss_cold | extracted core | missed, pending |
-| en_pulse_overshoot: VOUT over final after EN low pulses of 2 ns to 10 us | at most 60 mV | 248 mV | tt | extracted core | missed, pending |
+| start-up branch current once running, as a share of the bias | at most 1 | 0.41157 | % | ff_hot | 0.32181 | 0.41157 | extracted core | met |
+| running bias current over its design value | at least 0.5 | 0.76706 |  | ss_cold | 0.76706 | 1.3426 | extracted core | met |
+| bias back within 5% of its running current after EN low pulses of 2 ns to 10 us | at most 1 | 0.67803 | us | ss_cold | 0.30904 | 0.67803 | extracted core | met |
 
 Rows of the core alone come from the other configurations, run the same day. They are read on the
 core's own devices, whose names the extraction does not keep:
@@ -120,12 +118,13 @@ core's own devices, whose names the extraction does not keep:
 | compensation capacitance | at most 5 pF | 4.69 pF | ss_cold | schematic | same |
 | gm_o/gm_i of the buffers | at least 5 | 5.0002 | ff_hot | extracted | `signoff run signoff/kenrail_cbuf.toml` |
 | DC gain of stages 1 and 2 | at least 60 dB | 69.0 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
-| bias start-up on the drawn bias | at most 1 us | 0.79 us | ss_cold | extracted | `signoff run signoff/kenrail_bias.toml` |
+| bias start-up on the drawn bias | at most 1 us | 0.85 us | ss_cold | extracted | `signoff run signoff/kenrail_bias.toml` |
 
-Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 26.3 mV against 10 mV, because the
-buffers' sources and sinks are too small for it (design notes, Offset by function). A 30 MHz burst
-on N1M after the 100 ns load-up edge, and VOUT's overshoot after short EN pulses (design notes,
-items 32 and 33). The Verilog-A model, its hundred frames and the datasheet are not built.
+Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 27.9 mV against 10 mV, because the
+buffers' sources and sinks are too small for it (design notes, Offset by function, and the fifth
+attempt on it). N1M rings near 28 MHz after the 100 ns load-up edge, because the local loop
+through Co has only about 10 deg of margin at 5 mA (design notes, item 32). The Verilog-A model,
+its hundred frames and the datasheet are not built.
 
 ## Layout
 

@@ -46,8 +46,9 @@ some on copies of the extracted netlists with values edited, as item 27 says.
     run was clean. The loop bench's break still read 76 deg, and its ringing check and the step
     bench voided the runs (VOUT 94 mV peak to peak at tt). Extraction adds 50 to 100 fF to N1, SI
     and the damper node, and adding 200 fF to any one of them made the schematic oscillate the same
-    way. These nodes close the inner loop through Ci, the inner CG, N1 and stage 2, whose gain
-    between 4 and 15 MHz is about RD gm5 Ci/C(NG), 16 with the 40 kohm damper. Fix: the damper
+    way. These nodes were taken then to close the inner loop through Ci, the inner CG, N1 and
+    stage 2, whose gain between 4 and 15 MHz is about RD gm5 Ci/C(NG), 16 with the 40 kohm
+    damper. Item 32 shows that the mode is the local loop through Co. Fix: the damper
     resistor from 40 to 10 kohm and stage 2's device from W = 16 to W = 8 (lower gm5). A higher
     degeneration RI or a larger Ci or damper capacitor made it worse or did nothing. These trials
     were run on copies of the extracted netlists with the values edited.
@@ -73,17 +74,28 @@ some on copies of the extracted netlists with values edited, as item 27 says.
 
 ### Found on the plots, not fixed yet
 
-32. **A 30 MHz burst follows the 100 ns load-up edge** at tt and ss_cold. VOUT dips to about 0.4 V
-    in the edge and overshoots to 1.33 to 1.38 V as the loop recovers. N1M, SO and SI then ring
-    near 30 MHz for about 0.3 us (about ten cycles at ss_cold) while VOUT climbs its slow tail.
-    The VOUT ring figures pass, because the ring never crosses VOUT's final value. The step benches
-    now also judge N1M (rows step_inner_ring, step_fast_inner_ring and their counts). Those rows
-    hold after 1 us edges (ratio at most 0.42, at most 4 turning points) and fail after 100 ns
-    edges (ratio 0.87 and 16 turning points at ss_cold). This is the inner-loop mode of item 27
-    under large signal. Not fixed.
+32. **A 28 MHz burst follows the 100 ns load-up edge** at tt and ss_cold. VOUT dips to about
+    0.4 V in the edge. Co pulls SO to about 0 V, MO goes into triode, the outer sink leaves
+    saturation, N1M collapses and the stage-1 mirror cuts off, while N1 winds up and NG
+    undershoots, so the pass device briefly gives about 8.5 mA. On recovery SO jumps to 0.8 V and
+    MO nearly cuts off. N1M, SO, SI and VOUT then ring near 28 MHz for about 0.3 us (about ten
+    cycles at ss_cold) while VOUT climbs its slow tail. The VOUT ring figures pass, because the
+    ring never crosses VOUT's final value. Rows step_fast_inner_ring and its count judge N1M, and
+    they fail (ratio 0.87 and 16 turning points at ss_cold).
 
-The figures are from `signoff sim signoff/kenrail.toml step_fast` (and `step`)
-`--corner tt,ss_cold,ff_hot` of 2026-12-25 on the extracted core.
+    The mode is there at a steady 5 mA, and the edge only starts it with a large amplitude.
+    A 0.5 uA, 10 ns kick into N1M at 5 mA rings at 28 MHz and shrinks by 0.79 a half cycle at
+    ss_cold (0.74 at tt). Return ratios taken by Tian's injection at M5's gate, which closes every
+    loop through stage 2, give 9.8 deg of margin at 26.6 MHz at ss_cold and 5 mA, 11.6 deg at tt
+    and 22 deg at ff_hot. At 1 mA the margin is 35 to 49 deg, and at 200 uA 78 to 87 deg. With Co
+    opened the loop through Ci is stable, and with Ci opened the loop through Co is unstable. So
+    this is the local loop through Co at heavy load, whose gain grows with the pass device's gm,
+    and items 25 and 27 were the same mode. Its phase stays between -165 and -172 deg from 5 to
+    40 MHz, which is why changes of gain alone (M5, RD, Ci, Co, CD) only slide the crossing
+    along that plateau. 100 fF more on N1 or ND costs about 7 deg, on SI about 4 deg. The loop
+    bench's break at FBD reads 47 deg or more, because it leaves this loop closed. These figures
+    come from copies of the extracted netlists with probes and kicks added, 2026-12-25.
+    Not fixed: the attempts are listed under Attempts on rows still missed.
 
 ### Enable
 
@@ -138,7 +150,8 @@ device's threshold by its kit sigma (slope over the square root of W L m) and ea
 resistance by its sigma, one at a time, and adds the VOUT shifts as a root sum of squares. It is
 linear and covers the threshold terms, which are the kit's whole mismatch model for these devices.
 The 30-sample mismatch run of the same circuit (mc bench, whole signoff run of 2026-12-25) gives
-26.3 mV.
+26.3 mV, and 27.9 mV in the later run with the filtered EN input, whose new devices shift the
+fixed-seed draws.
 
 | Function | Devices | VOUT sigma (mV) |
 |---|---|---|
@@ -188,6 +201,39 @@ sinks are where the built circuit departs from the plan (table above).
   resistor still oscillated. The inner mode of item 32 has to be damped before this change can
   be adopted. These figures come from `signoff sim` on the schematic and one whole `signoff run`
   on the drawn version, 2026-12-25.
+
+**step_fast_inner_ring and its count** (limits 0.5 and 8 turning points of N1M after each 100 ns
+load edge). Each attempt edits copies of the extracted netlists. The figures are `signoff sim` of
+the step_fast bench, written as VOUT ratio and turning points, then N1M ratio and turning points,
+the worst of both edges. "Co split x/y, R" keeps x % of Co direct and puts y % in series with R
+into SO, with the same area in all.
+
+| Attempt | Change | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| kept circuit | none | 0.40/3, 0.87/16 | 0.31/3, 0.80/12 | 0.50/5, 0.38/3 |
+| 1 | Co split 25/75, 40 kohm | 0.82/6, 0.57/5 | 0.67/6, 0.60/5 | |
+| 2 | as 1, with anti-parallel diodes across R | as 1 | | |
+| 3 | Co split 30/70, 20 kohm | 0.32/3, 0.43/4 | 0.35/3, 0.46/4 | 0.81/5, 0.52/6 |
+| 4 | series RC on N1M, 0.5 pF and 10 kohm | 0.40/3, 0.78/6 | | 0.37/4, 0.45/3 |
+| 5 | Co split 30/70, 50 kohm, and a clamp | 0.77/6, 0.57/5 | | 0.59/6, 0.65/5 |
+| 6 | Co split 40/60, 20 kohm, and 0.25 pF, 15 kohm on N1M | 0.34/3, 0.42/4 | | 0.81/5, 0.58/8 |
+| 7 | as 6, with M5L at 96 units | | 0.36/3, 0.51/6 | 0.76/5, 0.52/6 |
+| 8 | Co split 50/50, 20 kohm, and 0.25 pF on N1M | 0.34/3, 0.49/4 | | 1.01/5, 0.65/6 |
+| 9 | Co 1.52 pF, Ci 1.0 pF, tail 4 units, 0.95 pF and 10 kohm on N1M | 0.50/5, 0.77/6 | 0.50/6, 0.73/6 | 0.41/4, 0.76/5 |
+| 10 | as 3, with 0.25 pF on N1M | | 0.57/5, 0.59/6 | 0.72/7, 0.60/8 |
+| 11 | Co split 30/70, 15 kohm | | 0.35/3, 0.56/6 | 0.79/5, 0.62/6 |
+
+Attempt 3 damps the 28 MHz mode at tt and ss_cold and raises the loop bench's margin (49.9 deg
+at ff_hot), but at ff_hot the 100 ns edge rings at 0.81, the 1 us edge leaves N1M ringing at
+1.12 (0.81 at tt), the undershoot grows to 174 mV and the wake rings (ratio 1.10). Attempt 4
+needs 0.55 pF more than the ccomp row (at most 5 pF) leaves. Attempt 9 costs sat_core (45.1 mV at
+ff_hot) and overshoots 105 mV on the wake at ff_hot. Single changes scanned on the AC margin at
+5 mA (RD 5 and 20 kohm, CD 1.3 pF, Co 1.2 to 1.6 pF, Ci 1.1 and 1.6 pF, M5 W 6 and 12, MO W 40
+to 320, a smaller mirror, the damper to NG or VIN, bias decoupling, RI bypassed, 27 and 29
+sinks) gained 4.4 deg at most, often at the cost of the 50 uA margin. The Co split and the
+damper on N1M both remove the linear mode, but then the recovery from the collapse (MO cut
+off, then undershoot) bounces at 12 to 15 MHz and fails the same rows. What is left to try is
+to keep MO and the outer sink in saturation through the edge, or to bound NG's undershoot.
 
 ## First circuit
 
