@@ -8,7 +8,7 @@ ff_hot_lo (ff, 1.62 V, 85 C, res and cap high). Drawn cells are simulated from t
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| bias from zero to within 5% of its final current, after an EN edge and a 100 us VIN ramp | at most 1 | 0.94637 | us | ss_cold_lo | 0 | 0.94637 | met |
+| bias from zero to within 5% of its final current, after an EN edge and a 100 us VIN ramp | at most 1 | 0.98548 | us | ss_cold_lo | 0 | 0.98548 | met |
 
 ## kenrail_ea, bench ea_cell
 
@@ -35,8 +35,8 @@ ff_hot_lo (ff, 1.62 V, 85 C, res and cap high). Drawn cells are simulated from t
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 1.7491 | us | ff_hot_lo iload=0.001 | 0.9473 | 1.7491 | met on the schematic |
-| wake-up within 1.5 us | at most 1.5 | 1.7491 | us | ff_hot_lo iload=0.001 | 0.9473 | 1.7491 | missed on the schematic (stretch) |
-| VOUT peak above its final value after each wake, 1 mA | at most 60 | 6.9055e-06 | mV | ff_hot_lo iload=0.001 | 1.514e-06 | 6.9055e-06 | met on the schematic |
+| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 1.8096 | us | ff_hot_lo iload=0.001 | 1.0166 | 1.8096 | met on the schematic |
+| wake-up within 1.5 us | at most 1.5 | 1.8096 | us | ff_hot_lo iload=0.001 | 1.0166 | 1.8096 | missed on the schematic (stretch) |
+| VOUT peak above its final value after each wake, 1 mA | at most 60 | 6.9936e-06 | mV | ff_hot_lo iload=0.001 | 1.5307e-06 | 6.9936e-06 | met on the schematic |
 | largest ratio of successive half-cycle swings of VOUT about its final value after each wake (about 1 lasting, above 1 growing) | at most 0.5 | 0 |  | ss_cold_lo iload=0.001 | 0 | 0 | met on the schematic |
 | turning points of VOUT more than 2 mV off its final value after each wake | at most 8 | 1 |  | ss_cold_lo iload=0.001 | 1 | 1 | met on the schematic |

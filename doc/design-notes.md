@@ -108,7 +108,7 @@ some on copies of the extracted netlists with values edited, as item 27 says.
     the EN fall and which recharges through RF (235 kohm) and CF (0.26 pF). Every low pulse of
     1 ns or more now powers kenrail down for at least 60 ns, and the overshoot is at most 45 mV
     (ff_hot, 2 ns). Cost: the wake starts 60 to 70 ns later (2.22 us at ss_cold) and bias_start
-    reads 0.85 us at ss_cold (was 0.79). en_pulse_restart fell from 0.98 to 0.68 us, because no
+    reads 0.85 us at ss_cold (was 0.79) and 0.99 us at the crossing corner ss_cold_lo (was 0.95). en_pulse_restart fell from 0.98 to 0.68 us, because no
     pulse leaves the bias half parked any more. A first try put the RC filter in EN's path both
     ways. It ignored pulses of up to 45 to 150 ns, depending on the corner, but it also delayed the
     power-down. When the 5 mA bank switched off with EN, the loop went on driving the pass device
@@ -127,6 +127,7 @@ These rows are met on the extracted core but with little margin, in the whole si
 | cbuf_gm_ratio | 5.0002 | at least 5 | ff_hot |
 | iq | 116.3 uA | at most 120 uA | tt |
 | pm | 47.5 deg | at least 45 (50 hoped) | ff_hot, 50 uA |
+| bias_start | 0.99 us | at most 1 us | ss_cold_lo (crossing corner, `make crossings`) |
 
 ### Numbers that moved from the plan
 
