@@ -100,21 +100,21 @@ some on copies of the extracted netlists with values edited, as item 27 says.
 ### Enable
 
 33. **Short EN low pulses made VOUT overshoot.** A 2 ns pulse at tt gave a runt on EN_I that half
-    powered kenrail down (VOUT fell to 0.28 V under the 1 mA bank) and VOUT then overshot 248 mV.
-    At ff_hot every pulse powered kenrail down, but the short ones left N1, SI and the buffers'
+    powered kenrail down (VOUT fell to 0.28 V under the 1 mA bank) and VOUT then overshot 248 mV. At
+    ff_hot every pulse powered kenrail down, but the short ones left N1, SI and the buffers'
     gate-bias lines (VCP, VBO, VBI) partly charged, so stage 2 pulled NG down before the buffers
     were biased and VOUT overshot 211 mV after 2 ns, falling with the width to 13 mV after 10 us.
-    Fix: the Schmitt input reads ENF, which an inverter (MQP, MQN) and MND empty within 1 ns of
-    the EN fall and which recharges through RF (235 kohm) and CF (0.26 pF). Every low pulse of
-    1 ns or more now powers kenrail down for at least 60 ns, and the overshoot is at most 45 mV
-    (ff_hot, 2 ns). Cost: the wake starts 60 to 70 ns later (2.22 us at ss_cold) and bias_start
-    reads 0.85 us at ss_cold (was 0.79) and 0.99 us at the crossing corner ss_cold_lo (was 0.95). en_pulse_restart fell from 0.98 to 0.68 us, because no
-    pulse leaves the bias half parked any more. A first try put the RC filter in EN's path both
-    ways. It ignored pulses of up to 45 to 150 ns, depending on the corner, but it also delayed the
-    power-down. When the 5 mA bank switched off with EN, the loop went on driving the pass device
-    for those 80 ns, and VOUT rose to 1.7 V. These figures are from `signoff sim
-    signoff/kenrail.toml enpulse wake bias_start pd --corner tt,ss_cold,ff_hot` of 2026-12-25 on
-    the extracted core. The first try was run on a copy of the netlists.
+    Fix: the Schmitt input reads ENF, which an inverter (MQP, MQN) and MND empty within 1 ns of the
+    EN fall and which recharges through RF (235 kohm) and CF (0.26 pF). Every low pulse of 1 ns or
+    more now powers kenrail down for at least 60 ns, and the overshoot is at most 45 mV (ff_hot,
+    2 ns). Cost: the wake starts 60 to 70 ns later (2.22 us at ss_cold) and bias_start reads 0.85 us
+    at ss_cold (was 0.79) and 0.99 us at the crossing corner ss_cold_lo (was 0.95). en_pulse_restart
+    fell from 0.98 to 0.68 us, because no pulse leaves the bias half parked any more. A first try
+    put the RC filter in EN's path both ways. It ignored pulses of up to 45 to 150 ns, depending on
+    the corner, but it also delayed the power-down. When the 5 mA bank switched off with EN, the
+    loop went on driving the pass device for those 80 ns, and VOUT rose to 1.7 V. These figures are
+    from `signoff sim signoff/kenrail.toml enpulse wake bias_start pd --corner tt,ss_cold,ff_hot` of
+    2026-12-25 on the extracted core. The first try was run on a copy of the netlists.
 
 ### Rows that hold at their limits
 
