@@ -116,6 +116,17 @@ some on copies of the extracted netlists with values edited, as item 27 says.
     from `signoff sim signoff/kenrail.toml enpulse wake bias_start pd --corner tt,ss_cold,ff_hot` of
     2026-12-25 on the extracted core. The first try was run on a copy of the netlists.
 
+### Bias start-up
+
+34. **On its schematic, kenrail_bias misses bias_start at ss_cold** (1.29 us against 1 us). After
+    the start-up releases, the bias current falls to 46 % of its running value and climbs back with
+    a time constant of about 0.4 us into the 45 PB and 90 NB units of the bench's load. The drawn
+    cell releases about 70 ns later, behind its wiring, so it falls only to 70 % and is back within
+    5 % at 0.85 us (0.99 us at the crossing corner ss_cold_lo). The row is judged on the drawn cell
+    and is met there, with little margin. Not fixed. The figures are from `signoff sim
+    signoff/kenrail_bias.toml bias_start --schematic --corner ss_cold` and `signoff run
+    signoff/kenrail_bias.toml` of 2026-12-25.
+
 ### Rows that hold at their limits
 
 These rows are met on the extracted core but with little margin, in the whole signoff run of
