@@ -47,14 +47,15 @@ measurements. kenrail has no digital logic: EN is buffered by transistors in ken
 ## Enable
 
 EN goes through an RC filter and a Schmitt input on VIN. A falling EN empties the filter's
-capacitor within 1 ns, so power-down starts at once, and the capacitor then recharges through
-235 kohm once EN is high again. Every EN low pulse of 1 ns or more therefore powers kenrail down
-for at least 60 ns, and the wake starts 60 to 70 ns after EN rises. You need not hold EN low for
-any minimum time, and a glitch cannot leave kenrail half powered down. After each power-down the
-bias start-up fires again, whatever the pulse's width. The enpulse bench applies low pulses of
-2 ns to 10 us at 1 mA with the bank on, at every corner. VOUT is back within 12 mV of its final
-value at most 2.12 us after each pulse (row en_pulse, at most 3 us) and overshoots by at most
-45 mV, at ff_hot after the shortest pulses (row en_pulse_overshoot, at most 60 mV).
+capacitor within 1 ns, so power-down starts at once, and the capacitor then recharges through 235
+kohm once EN is high again. Every EN low pulse of 1 ns or more therefore powers kenrail down for
+at least 60 ns, and the wake starts 60 to 70 ns after EN rises. You need not hold EN low for any
+minimum time. Pulses down to 0.5 ns (with 1 ns edges) were simulated at tt, ss_cold and ff_hot,
+and none left kenrail half powered down. After each power-down the bias start-up fires again,
+whatever the pulse's width. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA with the
+bank on, at every corner. VOUT is back within 12 mV of its final value at most 2.12 us after each
+pulse (row en_pulse, at most 3 us) and overshoots by at most 45 mV, at ff_hot after the shortest
+pulses (row en_pulse_overshoot, at most 60 mV).
 
 The pass device conducts until NG is clamped to VIN, about 20 ns after EN falls. If the bank
 stops drawing at the same moment, VOUT jumps by up to 0.31 V (to 1.51 V at ss_cold after a 5 mA
