@@ -78,14 +78,24 @@ configuration, 2026-12-25), unless the line names another run.
    * - S1
      - The loop through Co goes unstable as the load grows (second plan review).
      - breaks stability
-     - Fixed buffer currents sized for 5 mA and the damper on N1 (second circuit).
-     - Row loop_ring (loop bench, four loads) and the step and step_fast ringing rows: loop_ring at most 3e-7 mV at all four loads, ring ratio at most 0.27 after 1 us edges and 0.499 after 100 ns edges (ff_hot, at the limit); N1M still rings near 30 MHz after the 100 ns load-up edge (item 32, pending).
+     - Fixed buffer currents sized for 5 mA and the damper on N1 (second circuit). Not enough at
+       5 mA: the loop through Co keeps about 10 deg of margin near 27 MHz at ss_cold (design
+       notes, item 32).
+     - Row loop_ring (loop bench, four loads) and the step and step_fast ringing rows: loop_ring
+       at most 2e-7 mV at all four loads, ring ratio at most 0.27 after 1 us edges and 0.499
+       after 100 ns edges (ff_hot, at the limit). N1M rings near 28 MHz after the 100 ns load-up
+       edge (rows step_fast_inner_ring and its count, missed and pending). The margin of the loop
+       through Co was read by Tian's injection at M5's gate on copies of the extracted netlists,
+       2026-12-25: 9.8 deg at ss_cold, 11.6 deg at tt, 22 deg at ff_hot, at 5 mA.
    * - S2
      - A phase margin at the FBD/FBG break cannot see an unstable local loop.
      - hides faults
      - The loop bench voids pm unless VOUT rings out after a 10% step; ringing rows on every
        wake and load edge.
-     - Rows loop_ring, wake_ring, step_ring_growth, step_fast_ring and their counts.
+     - Rows loop_ring, wake_ring, step_ring_growth, step_fast_ring and their counts, and the
+       N1M rows step_inner_ring and step_fast_inner_ring. The loop through Co at 5 mA is only
+       seen by the N1M row after 100 ns edges, which is missed (item 32), and by return ratios
+       taken inside copies of the netlists, which no bench reads yet.
    * - C1
      - Every wake was a 20 MHz burst (418 mV overshoot at tt).
      - breaks the wake rows' meaning

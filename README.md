@@ -47,30 +47,31 @@ measurements. kenrail has no digital logic: EN is buffered by transistors in ken
 ## Enable
 
 EN goes through an RC filter and a Schmitt input on VIN. A falling EN empties the filter's
-capacitor within 1 ns, so power-down starts at once, and the capacitor then recharges through 235
-kohm once EN is high again. Every EN low pulse of 1 ns or more therefore powers kenrail down for
-at least 60 ns, and the wake starts 60 to 70 ns after EN rises. You need not hold EN low for any
-minimum time. Pulses down to 0.5 ns (with 1 ns edges) were simulated at tt, ss_cold and ff_hot,
-and none left kenrail half powered down. After each power-down the bias start-up fires again,
-whatever the pulse's width. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA with the
-bank on, at every corner. VOUT is back within 12 mV of its final value at most 2.12 us after each
-pulse (row en_pulse, at most 3 us) and overshoots by at most 45 mV, at ff_hot after the shortest
-pulses (row en_pulse_overshoot, at most 60 mV).
+capacitor within 1 ns, so power-down starts at once, and the capacitor then recharges through
+235 kohm once EN is high again. Every EN low pulse of 1 ns or more therefore powers kenrail down
+for at least 60 ns, and the wake starts 60 to 70 ns after EN rises. You need not hold EN low for
+any minimum time. Pulses down to 0.5 ns (with 1 ns edges) were simulated at tt, ss_cold and ff_hot
+on the extracted core (`signoff sim` on a copy of the netlists, 2026-12-25), and none left kenrail
+half powered down. After each power-down the bias start-up fires again, whatever the pulse's
+width. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA with the bank on, at every
+corner. In the whole signoff run below (extracted core) VOUT is back within 12 mV of its final
+value at most 2.12 us after each pulse (row en_pulse, at most 3 us) and overshoots by at most
+45 mV, at ff_hot after the shortest pulses (row en_pulse_overshoot, at most 60 mV).
 
-The pass device conducts until NG is clamped to VIN, about 20 ns after EN falls. If the bank
-stops drawing at the same moment, VOUT jumps by up to 0.31 V (to 1.51 V at ss_cold after a 5 mA
-frame, in the wake bench) and then decays through the divider. Stop the bank's load after EN
-falls, or allow for the jump.
+The pass device conducts until NG is clamped to VIN, about 20 ns after EN falls. If the bank stops
+drawing at the same moment, VOUT jumps by up to 0.31 V (to 1.51 V at ss_cold after a 5 mA frame,
+in the wake bench of the whole signoff run below, extracted core) and then decays through the
+divider. Stop the bank's load after EN falls, or allow for the jump.
 
 ## Results
 
-Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 on this circuit, with the
-drawn core extracted (capacitance) and kenrail_pd, kenrail_pass and kenrail_cout from their
-schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). signoff's own
-table says "on the schematic" for these rows, and the View column gives what was simulated. Worst
-is the worst corner and load. Stretch rows gate nothing. The first fourteen rows are the
-specification's, the rest the project's own. The run's verdict was SIGNOFF OPEN: every row it
-missed is in signoff/pending.
+Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 on this circuit (the day's
+last run, with the filtered EN input), with the drawn core extracted (capacitance) and kenrail_pd,
+kenrail_pass and kenrail_cout from their schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C)
+and ff_hot (1.98 V, 85 C). signoff's own table says "on the schematic" for these rows, and the
+View column gives what was simulated. Worst is the worst corner and load. Stretch rows gate
+nothing. The first fourteen rows are the specification's, the rest the project's own. The run's
+verdict was SIGNOFF OPEN: every row it missed is in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 |---|---|---|---|---|---|---|---|---|

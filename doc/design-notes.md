@@ -210,9 +210,10 @@ sinks are where the built circuit departs from the plan (table above).
   drawing adds 64 fF on SI and about 20 fF on each of SID and ND (the nodes of item 27), and on
   the schematic the 28 MHz mode was already less damped than in the kept circuit (29 turning
   points of N1M after the 100 ns edge at ss_cold, against 18). A 7 or a 14 kohm damper
-  resistor still oscillated. The inner mode of item 32 has to be damped before this change can
-  be adopted. These figures come from `signoff sim` on the schematic and one whole `signoff run`
-  on the drawn version, 2026-12-25.
+  resistor still oscillated. The mode of item 32, the loop through Co, has to be damped before
+  this change can be adopted. These figures come from `signoff sim` on the schematic, one whole
+  `signoff run` on the drawn version, and `signoff sim` of the loop bench on copies of its
+  extracted netlists for the damper trials, 2026-12-25.
 
 **step_fast_inner_ring and its count** (limits 0.5 and 8 turning points of N1M after each 100 ns
 load edge). Each attempt edits copies of the extracted netlists. The figures are `signoff sim` of
