@@ -9,7 +9,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 
-.PHONY: netlist layout pictures crossings sim test pytest signoff clean
+.PHONY: netlist layout pictures crossings sim test pytest signoff datasheet clean
 
 # leaf-cell netlists from the schematics
 netlist: $(NETLISTS)
@@ -57,6 +57,14 @@ crossings: netlist layout
 	  { echo; echo "## $$cfg, bench $$bench"; echo; cat $$out/spec/table.md; } >> build/crossings/table.md; \
 	done; \
 	cp build/crossings/table.md doc/crossings.md
+
+# datasheet: curves in doc/img and the results table in doc/datasheet.md, from the last
+# whole signoff runs in build/signoff (make test), named by RUN
+RUN        ?= signoff runs of $(shell date -u +%Y-%m-%d)
+
+datasheet:
+	$(PYTHON) doc/img/curves.py build/signoff/kenrail --name "$(RUN)"
+	$(PYTHON) doc/results.py build/signoff --name "$(RUN)"
 
 # main job: the wake bench at tt
 sim: netlist

@@ -44,5 +44,10 @@ end
 ac dec 20 1e3 1e8
 let rej = -db(v(vout)/v(vin))
 meas ac psrr_db find rej at=1e5
+
+* write the rejection curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat v(vout) v(vin)
 .endc
 .end
