@@ -9,7 +9,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON     ?= python3
 
-.PHONY: netlist layout pictures crossings sim test pytest signoff clean
+.PHONY: netlist layout pictures crossings model sim test pytest signoff clean
 
 # leaf-cell netlists from the schematics
 netlist: $(NETLISTS)
@@ -57,6 +57,14 @@ crossings: netlist layout
 	  { echo; echo "## $$cfg, bench $$bench"; echo; cat $$out/spec/table.md; } >> build/crossings/table.md; \
 	done; \
 	cp build/crossings/table.md doc/crossings.md
+
+# Verilog-A model
+# The old .osdi is removed first, because signoff runs a stale one silently.
+model:
+	@mkdir -p build/model
+	rm -f build/model/kenrail.osdi
+	openvaf model/kenrail.va -o build/model/kenrail.osdi
+	@test -s build/model/kenrail.osdi || { echo "ERROR: openvaf wrote no build/model/kenrail.osdi"; exit 1; }
 
 # main job: the wake bench at tt
 sim: netlist
