@@ -103,8 +103,8 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
         tmin = 1e-9;
         ut = $vt;
 
-        // The EN filter is emptied by a switch within about 1 ns and recharges slowly, so
-        // every low pulse restarts the wake.
+        // Empty the EN filter within about 1 ns and recharge it slowly, as kenrail_pd does, so
+        // that a short low pulse still parks the core in part.
         tfilt = 1e-9;
         tau_g = max(t_off, tmin) / ln(2.0);
         tau_fr = max(t_en - t_off, tmin) / ln(2.0);
