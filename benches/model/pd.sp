@@ -1,0 +1,70 @@
+* kenrail model bench: enable path
+.include $HEADER
+.include $NETLIST
+.option method=gear
+
+* supplies and sources
+* EN rises at 1 us and falls at 4 us with 1 ns edges, then ramps from 0 to {ven} over 20 us
+* from 6 us on to find the rising threshold.
+VVIN vsup 0 {vdd}
+RVIN vsup vin 1
+VVREF vrefs 0 0.6
+RVREF vrefs vref 10k
+VEN ens 0 PWL(0 0 1u 0 1.001u {ven} 4u {ven} 4.001u 0 6u 0 26u {ven} 27u {ven})
+REN ens en 1k
+
+* enable path with its real loads
+* The core cells load EN_I, ENB_I, PB and NB with their own gates, and the pass device loads NG.
+xpd vin 0 en en_i enb_i ng pb nb kenrail_pd
+xbias vin 0 enb_i pb nb kenrail_bias
+xea vin 0 vref fbg pb nb n1 n1m ng en_i enb_i kenrail_ea
+xcbuf vin 0 vout ng n1 n1m pb nb en_i enb_i kenrail_cbuf
+xpass vin vout fbd 0 ng kenrail_pass
+VOUT vout 0 0
+VFBG fbg 0 0
+
+* clamp conductance
+* A second enable cell held in power-down, with NG pulled 20 mV below VIN by a source.
+VENC enc 0 0
+xpdc vin 0 enc enc_i encb_i ngc pbc nbc kenrail_pd
+VNGC ngcs 0 {vdd - 0.02}
+VNGS ngcs ngc 0
+
+.csparam vdd={vdd}
+.csparam ven={ven}
+
+.control
+set num_threads=1
+save v(en) v(en_i) v(enb_i) v(ng) v(vin) i(vngs)
+tran 1n 27u 0 1n
+
+* edges and threshold
+let vhalf = vdd/2
+meas tran th_rise find v(en) when v(en_i)=vhalf rise=1 from=6u
+meas tran en_up when v(en)=th_rise rise=1
+meas tran eni_up when v(en_i)=vhalf rise=1
+meas tran en_down when v(en)=th_rise fall=1
+meas tran eni_down when v(en_i)=vhalf fall=1
+meas tran iclamp avg i(vngs) from=0.5u to=0.9u
+let t_en_s = eni_up - en_up
+let t_off_s = eni_down - en_down
+let g_clamp_s = -iclamp/0.02
+
+* results
+* A run without a threshold crossing leaves the measures at their old values, so check that
+* each delay is positive and shorter than its phase.
+if (t_en_s <= 0) | (t_en_s > 2e-6) | (t_off_s <= 0) | (t_off_s > 1.5e-6)
+  echo "ERROR: enable edges not found (t_en $&t_en_s s, t_off $&t_off_s s)"
+end
+if (th_rise <= 0.1) | (th_rise >= ven)
+  echo "ERROR: EN threshold $&th_rise V is outside 0.1 V to ven"
+end
+if g_clamp_s <= 0
+  echo "ERROR: NG clamp conductance $&g_clamp_s S is not positive"
+end
+echo "ven_th = $&th_rise"
+echo "t_en = $&t_en_s"
+echo "t_off = $&t_off_s"
+echo "g_clamp = $&g_clamp_s"
+.endc
+.end
