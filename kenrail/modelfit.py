@@ -72,12 +72,10 @@ def parse_values(text, names, where="log"):
 
 
 def log_faults(text, where="log"):
-    """Raise FitError on the first ERROR: line, then on the first ngspice error."""
-    lines = text.splitlines()
-    for number, line in enumerate(lines, 1):
+    """Raise FitError on the first ERROR: line or ngspice error of a log."""
+    for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("ERROR:"):
             raise FitError(f"{where}: line {number}: {line[6:].strip()}")
-    for number, line in enumerate(lines, 1):
         if _NGSPICE_FAULT.match(line):
             raise FitError(f"{where}: line {number}: ngspice: {line.strip()}")
 

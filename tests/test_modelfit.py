@@ -176,6 +176,12 @@ def test_log_ngspice_fault(line):
         mf.log_faults("Circuit: bench\n" + line + "\n")
 
 
+def test_log_first_fault_wins():
+    text = "Error: Could not find include file x.spice\nERROR: fatal error in ngspice, exit(1)\n"
+    with pytest.raises(FitError, match="line 1: ngspice: Error: Could not find include"):
+        mf.log_faults(text)
+
+
 def test_log_clean():
     mf.log_faults("Circuit: bench\nnote: VOUT 1.19 V\nNo. of Data Rows : 10038\n")
 

@@ -3,14 +3,14 @@
 .include $NETLIST
 .option method=gear
 
-* EN for both copies
+* drive EN for both copies
 * EN rises at 1 us with a 1 ns edge, so any threshold between 0 and {ven} is crossed within
 * 1 ns of the EN midpoint, which serves as the start of the wake.
 VEN ens 0 PWL(0 0 1u 0 1.001u {ven} 10u {ven})
 REN ens en 1k
 VVREF vrefs 0 0.6
 
-* copy A, open loop
+* build copy A, open loop
 * VOUT and FBG are held at 0 V, so stage 1 drives N1 up as soon as the core is biased. The
 * first microsecond in power-down gives the power-down current.
 VVINA vsupa 0 {vdd}
@@ -24,7 +24,7 @@ xpassa vina vouta fbda 0 nga kenrail_pass
 VOUTA vouta 0 0
 VFBGA fbga 0 0
 
-* copy B, closed loop at 1 mA
+* build copy B, closed loop at 1 mA
 * The pass cell takes VIN through its own 0 V source, so its current (pass device and
 * divider) can be taken off the supply current.
 VVINB vsupb 0 {vdd}
@@ -47,14 +47,14 @@ set num_threads=1
 save v(en) v(n1a) v(nga) v(voutb) v(n1b) v(ngb) i(vvina) i(vvinb) i(vpass)
 tran 1n 10u 0 1n
 
-* wake of the core
+* time the wake of the core
 let enmid = ven/2
 meas tran en_up when v(en)=enmid rise=1
 meas tran n1_half when v(n1a)=0.5 rise=1 from=1u
 meas tran n1_start when v(n1a)=0.15 rise=last from=1u to=n1_half
 let t_core_s = n1_start - en_up
 
-* supply currents
+* average the supply currents
 let ivina = -i(vvina)
 let icore = -i(vvinb) - i(vpass)
 meas tran ipd_avg avg ivina from=0.2u to=0.9u
@@ -62,7 +62,7 @@ meas tran iq_avg avg icore from=9u to=10u
 meas tran vout_avg avg v(voutb) from=9u to=10u
 echo "note: VOUT $&vout_avg V over the iq window"
 
-* results
+* check and print the results
 * A failed measure keeps its old value, so check each figure against its phase.
 if (t_core_s <= 0) | (t_core_s > 5e-6) | (n1_half <= n1_start)
   echo "ERROR: N1 does not rise after EN (t_core $&t_core_s s)"
@@ -77,7 +77,7 @@ echo "t_core = $&t_core_s"
 echo "iq = $&iq_avg"
 echo "ipd = $&ipd_avg"
 
-* waveforms for the plots
+* write the waveforms for plots
 set wr_singlescale
 set wr_vecnames
 wrdata core.dat v(en) v(n1a) v(nga) v(voutb) v(n1b) v(ngb)

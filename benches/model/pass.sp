@@ -2,7 +2,7 @@
 .include $HEADER
 .include $NETLIST
 
-* pass cell
+* bias the pass cell
 * VSG and VSD are sources from VIN, so the sweeps read directly in source-referred volts.
 * The cell takes VIN through VSENSE, whose current is the pass device's alone.
 VVIN vin 0 {vdd}
@@ -11,7 +11,7 @@ VSG vin ng 0 AC 1
 VSD vin vout 0.6
 xpass vinp vout fbd 0 ng kenrail_pass
 
-* corner temperature, for the thermal voltage of the fit
+* report the corner temperature for the fit's thermal voltage
 BTEMP tc 0 V=temper
 
 .csparam vdd={vdd}
@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* current sweeps
+* sweep the current
 * VSD runs from 0.05 V to VIN (VOUT at 0 V), and each step goes into its own file.
 let k = 0
 foreach vsd 0.05 0.1 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.5 1.8
@@ -41,7 +41,7 @@ foreach vsd 0.05 0.1 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.5 1.8
   end
 end
 
-* gate capacitances at 1 mA, VOUT at 1.2 V
+* find the gate capacitances at 1 mA, VOUT at 1.2 V
 * VIN and VOUT are AC grounds, so the gate's capacitance to VSS (wiring) goes into cgs.
 alter VSD dc = vdd - 1.2
 dc VSG 0.3 1.3 0.001
@@ -61,7 +61,7 @@ end
 echo "cgs = $&cgs_s"
 echo "cgd = $&cgd_s"
 
-* divider, pass device off
+* measure the divider with the pass device off
 alter VSG dc = 0
 op
 let vo = v(vout)

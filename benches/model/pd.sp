@@ -3,9 +3,9 @@
 .include $NETLIST
 .option method=gear
 
-* supplies and sources
+* drive VIN, VREF and EN
 * EN rises at 1 us and falls at 4 us with 1 ns edges, then ramps from 0 to {ven} over 20 us
-* from 6 us on to find the rising threshold.
+* from 6 us on to find the rising threshold. The EN filter lags that ramp by about 5 mV.
 VVIN vsup 0 {vdd}
 RVIN vsup vin 1
 VVREF vrefs 0 0.6
@@ -13,7 +13,7 @@ RVREF vrefs vref 10k
 VEN ens 0 PWL(0 0 1u 0 1.001u {ven} 4u {ven} 4.001u 0 6u 0 26u {ven} 27u {ven})
 REN ens en 1k
 
-* enable path with its real loads
+* load the enable path with the core
 * The core cells load EN_I, ENB_I, PB and NB with their own gates, and the pass device loads NG.
 xpd vin 0 en en_i enb_i ng pb nb kenrail_pd
 xbias vin 0 enb_i pb nb kenrail_bias
@@ -23,8 +23,8 @@ xpass vin vout fbd 0 ng kenrail_pass
 VOUT vout 0 0
 VFBG fbg 0 0
 
-* clamp conductance
-* A second enable cell held in power-down, with NG pulled 20 mV below VIN by a source.
+* hold a second enable cell in power-down
+* Its NG is pulled 20 mV below VIN by a source, whose current gives the clamp conductance.
 VENC enc 0 0
 xpdc vin 0 enc enc_i encb_i ngc pbc nbc kenrail_pd
 VNGC ngcs 0 {vdd - 0.02}
@@ -38,7 +38,7 @@ set num_threads=1
 save v(en) v(en_i) v(enb_i) v(ng) v(vin) i(vngs)
 tran 1n 27u 0 1n
 
-* edges and threshold
+* find the threshold and the edges
 let vhalf = vdd/2
 meas tran th_rise find v(en) when v(en_i)=vhalf rise=1 from=6u
 meas tran en_up when v(en)=th_rise rise=1
@@ -50,7 +50,7 @@ let t_en_s = eni_up - en_up
 let t_off_s = eni_down - en_down
 let g_clamp_s = -iclamp/0.02
 
-* results
+* check and print the results
 * A run without a threshold crossing leaves the measures at their old values, so check that
 * each delay is positive and shorter than its phase.
 if (t_en_s <= 0) | (t_en_s > 2e-6) | (t_off_s <= 0) | (t_off_s > 1.5e-6)
