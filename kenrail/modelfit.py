@@ -367,6 +367,23 @@ def run_blocks(out, header, netlist, root=ROOT, only=None, benches=None):
 
 
 # ---------------------------------------------------------------------------------------------
+# compare with the transistors
+# ---------------------------------------------------------------------------------------------
+
+def worst_error_pct(model, reference):
+    """Largest |model - reference| / reference over paired figures, in percent."""
+    model = [float(x) for x in model]
+    reference = [float(x) for x in reference]
+    if not model or len(model) != len(reference):
+        raise FitError(f"{len(model)} model figures against {len(reference)} references")
+    if not all(math.isfinite(x) for x in model + reference):
+        raise FitError("a figure to compare is not finite")
+    if any(x <= 0 for x in reference):
+        raise FitError("a reference figure is zero or negative")
+    return max(abs(m - r) / r * 100.0 for m, r in zip(model, reference))
+
+
+# ---------------------------------------------------------------------------------------------
 # plot the pass fit
 # ---------------------------------------------------------------------------------------------
 

@@ -317,3 +317,30 @@ def test_cli_missing_deck(tmp_path):
     proc = run_fake(tmp_path, {})
     assert proc.returncode == 1
     assert "cout.sp: no deck" in proc.stderr
+
+
+# ---------------------------------------------------------------------------------------------
+# model against the transistors
+# ---------------------------------------------------------------------------------------------
+
+def test_error_known_answer():
+    assert mf.worst_error_pct([1.1e-6], [1.0e-6]) == pytest.approx(10.0)
+    assert mf.worst_error_pct([0.5e-6], [1.0e-6]) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model, reference", [([1.2, 1.05], [1.0, 1.0]), ([1.05, 1.2], [1.0, 1.0])])
+def test_error_worst_in_either_order(model, reference):
+    assert mf.worst_error_pct(model, reference) == pytest.approx(20.0)
+
+
+def test_error_relative_to_the_reference():
+    # 1 against 2 is 50 %, 2 against 1 is 100 %: a swapped pair must show
+    assert mf.worst_error_pct([1.0], [2.0]) == pytest.approx(50.0)
+    assert mf.worst_error_pct([2.0], [1.0]) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, reference", [([], []), ([1.0], [1.0, 1.0]), ([1.0], [0.0]),
+                                              ([1.0], [-1.0]), ([float("nan")], [1.0])])
+def test_error_bad_input(model, reference):
+    with pytest.raises(FitError):
+        mf.worst_error_pct(model, reference)
