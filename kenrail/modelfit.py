@@ -19,9 +19,9 @@ BENCHES = ROOT / "benches" / "model"
 # model parameters in card order
 PARAMS = (
     "ven_th", "t_en", "t_off", "g_clamp", "t_core",
-    "itail", "gm1", "g1", "c1", "cm", "gmm",
+    "itail", "gm1", "g1", "c1", "cm", "gmm", "vmq",
     "i2q", "i2max", "gm2", "v1q", "g2", "c2",
-    "ibuf", "gmi", "gmo", "ci", "co", "rd", "cd",
+    "ibuf", "gmi", "gmo", "iexcess", "vsiq", "vsoq", "ci", "co", "rd", "cd",
     "kp", "vtp", "np", "lambda", "cgs", "cgd", "rdiv", "kdiv",
     "cout", "iq", "ipd",
 )
@@ -258,9 +258,10 @@ DECKS = (
     Deck("core", "core.sp", ("t_core", "iq", "ipd"), "own"),
     Deck("pass", "pass.sp", ("kp", "vtp", "np", "lambda", "cgs", "cgd", "rdiv", "kdiv"), "own"),
     Deck("cout", "cout.sp", ("cout",), "own"),
-    Deck("ea", "ea.sp", ("itail", "gm1", "g1", "c1", "cm", "gmm"), "stage"),
+    Deck("ea", "ea.sp", ("itail", "gm1", "g1", "c1", "cm", "gmm", "vmq"), "stage"),
     Deck("stage2", "stage2.sp", ("i2q", "i2max", "gm2", "v1q", "g2", "c2"), "stage"),
-    Deck("cbuf", "cbuf.sp", ("ibuf", "gmi", "gmo", "ci", "co", "rd", "cd"), "stage"),
+    Deck("cbuf", "cbuf.sp", ("ibuf", "gmi", "gmo", "iexcess", "vsiq", "vsoq", "ci", "co", "rd",
+                             "cd"), "stage"),
 )
 
 FITS = {"pass.sp": pass_fit}

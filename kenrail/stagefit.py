@@ -272,11 +272,14 @@ def series_capacitance(path, f, i, lo, hi):
 
 
 def fit_cbuf(folder):
+    # The drain current left over at the operating point is the sources' excess over the sinks.
     path, vs, (i_drain, i_source) = _read(folder, "inner.dat", "idrain", "isource")
-    ibuf_inner, gmi, _ = buffer_transfer(path, vs, i_drain, i_source)
+    ibuf_inner, gmi, vsiq = buffer_transfer(path, vs, i_drain, i_source)
+    excess_inner = float(np.interp(vsiq, vs, i_drain))
 
     path, vs, (i_drain, i_source) = _read(folder, "outer.dat", "idrain", "isource")
-    ibuf_outer, gmo, _ = buffer_transfer(path, vs, i_drain, i_source)
+    ibuf_outer, gmo, vsoq = buffer_transfer(path, vs, i_drain, i_source)
+    excess_outer = float(np.interp(vsoq, vs, i_drain))
 
     path, f, (ici,) = _read(folder, "ci.dat", "ici")
     ci = series_capacitance(path, f, ici, 1e6, 100e6)
@@ -290,7 +293,8 @@ def fit_cbuf(folder):
 
     path, f, (yd,) = _read(folder, "damper.dat", "yd")
     _, _, _, cd = damped_admittance(path, f, yd, 100e6, rd)
-    return {"ibuf": (ibuf_inner + ibuf_outer) / 2, "gmi": gmi, "gmo": gmo,
+    return {"ibuf": (ibuf_inner + ibuf_outer) / 2, "gmi": gmi, "gmo": gmo, "vsiq": vsiq,
+            "vsoq": vsoq, "iexcess": max((excess_inner + excess_outer) / 2, 0.0),
             "ci": ci, "co": co, "rd": rd, "cd": cd}
 
 

@@ -140,7 +140,7 @@ def test_cbuf_known_answer(tmp_path):
     write_cbuf(tmp_path)
     values = sf.fit_cbuf(tmp_path)
     expected = {"ibuf": 29e-6, "gmi": 130e-6, "gmo": 780e-6, "ci": 1.38e-12, "co": 1.95e-12,
-                "rd": 10.6e3, "cd": 0.99e-12}
+                "rd": 10.6e3, "cd": 0.99e-12, "iexcess": 2e-6, "vsiq": 0.45, "vsoq": 0.48}
     for name, value in expected.items():
         assert close(values[name], value), (name, values[name])
 

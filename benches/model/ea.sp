@@ -58,6 +58,7 @@ let n1_op = v(xdut.n1)
 let n1m_op = v(xdut.n1m)
 let ng_op = v(xdut.ng)
 echo "note: VOUT $&vout_op V, FB $&fb_op V, N1 $&n1_op V, N1M $&n1m_op V, NG $&ng_op V"
+echo "vmq = $&n1m_op"
 if (vout_op < 1.1) | (vout_op > 1.3)
   echo "ERROR: VOUT $&vout_op V: the regulator does not regulate"
 end
