@@ -302,6 +302,20 @@ def prepare_deck(source, folder, header, netlist, root):
     return path
 
 
+# The block decks run without ngspice's HSPICE compatibility mode (ngbehavior=hsa), which gives
+# the same operating points here but makes every point of their DC sweeps fall back to gmin
+# stepping, ten times slower. The compiled model is not needed by them.
+BLOCK_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+
+
+def block_environment(out):
+    """Environment whose ngspice reads out/.spiceinit with BLOCK_INIT."""
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, ".spiceinit"), "w", encoding="utf-8") as handle:
+        handle.write("\n".join(BLOCK_INIT) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(out))
+
+
 def run_deck(deck, out, header, netlist, root, fits, benches=None):
     """Run one deck in its own folder and return its parameters."""
     source = os.path.join(benches or BENCHES, deck.file)
@@ -312,7 +326,7 @@ def run_deck(deck, out, header, netlist, root, fits, benches=None):
     log_path = os.path.join(folder, deck.key + ".log")
     with open(log_path, "w", encoding="utf-8") as log:
         proc = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
+                              stdout=log, stderr=subprocess.STDOUT, env=block_environment(out))
     with open(log_path, encoding="utf-8", errors="replace") as handle:
         text = handle.read()
     where = f"{deck.file} ({log_path})"
