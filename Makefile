@@ -43,7 +43,7 @@ pictures: layout
 CROSSINGS  := kenrail_bias:bias_start kenrail_ea:ea_cell kenrail_cbuf:cbuf_cell kenrail:dc kenrail:wake
 CROSSCORNERS := ss_cold_lo,ss_cold_hi,ff_hot_lo
 
-crossings: netlist layout
+crossings: netlist layout model
 	@rm -rf build/crossings; mkdir -p build/crossings; \
 	{ echo "# kenrail at the crossing corners"; echo; \
 	  echo "Written by make crossings (a generated file; the Makefile is its generator), run of $$(date -u +%Y-%m-%d)."; \
@@ -75,7 +75,7 @@ datasheet:
 	$(PYTHON) doc/results.py build/signoff --name "$(RUN)"
 
 # main job: the wake bench at tt
-sim: netlist
+sim: netlist model
 	signoff sim signoff/kenrail.toml wake --corner tt
 
 # measurement tests
@@ -83,7 +83,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff run on every configuration; anything but PASS or OPEN stops
-signoff: netlist layout
+signoff: netlist layout model
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \

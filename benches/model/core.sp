@@ -6,7 +6,7 @@
 * drive EN for both copies
 * EN rises at 1 us with a 1 ns edge, so any threshold between 0 and {ven} is crossed within
 * 1 ns of the EN midpoint, which serves as the start of the wake.
-VEN ens 0 PWL(0 0 1u 0 1.001u {ven} 10u {ven})
+VEN ens 0 PWL(0 0 1u 0 1.001u {ven} 6u {ven})
 REN ens en 1k
 VVREF vrefs 0 0.6
 
@@ -45,7 +45,7 @@ RLOAD voutb 0 1.2k
 .control
 set num_threads=1
 save v(en) v(n1a) v(nga) v(voutb) v(n1b) v(ngb) i(vvina) i(vvinb) i(vpass)
-tran 1n 10u 0 1n
+tran 1n 6u 0 1n
 
 * time the wake of the core
 let enmid = ven/2
@@ -58,8 +58,8 @@ let t_core_s = n1_start - en_up
 let ivina = -i(vvina)
 let icore = -i(vvinb) - i(vpass)
 meas tran ipd_avg avg ivina from=0.2u to=0.9u
-meas tran iq_avg avg icore from=9u to=10u
-meas tran vout_avg avg v(voutb) from=9u to=10u
+meas tran iq_avg avg icore from=5u to=6u
+meas tran vout_avg avg v(voutb) from=5u to=6u
 echo "note: VOUT $&vout_avg V over the iq window"
 
 * check and print the results

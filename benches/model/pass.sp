@@ -44,7 +44,7 @@ end
 * find the gate capacitances at 1 mA, VOUT at 1.2 V
 * VIN and VOUT are AC grounds, so the gate's capacitance to VSS (wiring) goes into cgs.
 alter VSD dc = vdd - 1.2
-dc VSG 0.3 1.3 0.001
+dc VSG 0.3 $&vdd 0.001
 let id = i(vsense)
 meas dc vsg_1ma when id=1e-3
 set vsg_op = "$&vsg_1ma"
