@@ -1,0 +1,160 @@
+# kenrail datasheet
+
+kenrail is a 1.2 V low-dropout regulator without an external capacitor, on SKY130 1.8 V devices.
+It powers the column bank of an image-sensor readout chip, which is switched off between frames,
+so EN wakes kenrail at the start of every frame. VOUT is back within 12 mV of its final value in
+at most 3 us after EN rises, bias start-up from zero included. The 100 pF output capacitor is part
+of the IP.
+
+The regulator has three gain stages. Reverse nested Miller compensation runs through two
+common-gate current buffers: Ci from the pass gate into the inner buffer, and Co from VOUT into
+the outer buffer. A series RC damper sits on the first stage's output. kenrail has no digital
+logic, because EN is buffered by transistors, so it has no logic testbench and no digital flow.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VIN | supply | 1.62 to 1.98 V |
+| VOUT | output | 1.2 V, 50 uA to 5 mA, with the 100 pF of kenrail_cout on chip |
+| VREF | input | 0.6 V, DC, from a reference buffer (the testbenches drive it through 10 kohm) |
+| EN | input | high: regulate. low: power-down. A logic level from a 1.8 V domain apart from VIN |
+| VSS | ground | |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VIN | 1.62 to 1.98 V |
+| EN high level | 1.62 to 1.98 V, apart from VIN |
+| Temperature | -20 to 85 C |
+| Load | 50 uA to 5 mA, edges of 1 us or slower |
+| Output capacitance | 100 pF on chip, nothing else needed |
+
+Every figure below holds at the three corners that reach both ends of these ranges: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
+resistors and capacitors low). EN's high level is 1.8 V at tt, 1.98 V at ss_cold and 1.62 V at
+ff_hot.
+
+## Using kenrail
+
+Raise EN at the start of a frame and switch the bank on with it. The bias starts from zero, the
+core releases its parked lines, and VOUT rises at about 2 V/us (the first-stage tail current into
+Co) before it settles. Lower EN at the end of the frame. The pass gate is clamped to VIN within a
+few ns, and the supply current drops to a few nA.
+
+EN passes an RC filter and a Schmitt input. Every low pulse of 1 ns or more powers kenrail down
+for at least 60 ns, and the bias start-up fires again after it, so you need not hold EN low for
+any minimum time. VOUT is back within 12 mV at most 3 us after any such pulse.
+
+The pass device conducts until the clamp acts. If the bank stops drawing at the moment EN falls,
+VOUT jumps by up to 0.31 V and then decays through the divider. Stop the bank's load after EN
+falls, or allow for the jump.
+
+Load edges of 1 us keep VOUT within 200 mV. Faster edges are not specified. With 100 ns edges
+the first stage's mirror node rings near 28 MHz after a step up to 5 mA, which is still open (see
+Open items).
+
+### Frame timing of the hundred-frame run
+
+The model runs a hundred frames of this readout profile, and its worst wake and worst deviation
+are rows of the results table.
+
+| Event | Time in each 40 us frame |
+|---|---|
+| EN rises, bank on at 0.5 mA | 1 us |
+| row pulses: 1 us up to 5 mA, 3 us held, 1 us down to 0.5 mA | start 5, 11, 17 and 23 us after EN rises |
+| EN falls, bank off | 31 us |
+| next frame | 41 us |
+
+The wake is timed from EN rising to VOUT inside 12 mV of its value 3.9 us later. The deviation
+is the largest difference from that value between 4 us after EN rises and EN falling.
+
+## Results
+
+Each row gives its limit, the worst figure over the corners, loads and mismatch samples, where
+that worst case lies and the source of the figure. "extracted core" means the whole regulator
+with kenrail_ea, kenrail_cbuf and kenrail_bias simulated from their drawn layout (capacitance
+extracted) and kenrail_pd, kenrail_pass and kenrail_cout from their schematics. "schematic" means
+the core configuration, which reads the core's own devices from the schematics. "model" means the
+Verilog-A model, whose parameters the block testbenches measure at the same corner. Stretch rows
+gate nothing.
+
+<!-- results table: written by doc/results.py (make datasheet); do not edit by hand -->
+<!-- end of results table -->
+
+## Curves
+
+The curves are drawn by doc/img/curves.py (`make datasheet`) from the same runs as the table.
+
+Wake from full decay and re-wake after a 5 mA frame and 10 us off, 1 mA, at the three corners.
+After the re-wake's EN edge the bank pulls VOUT down before the pass device turns on.
+
+![wake](img/wake.png)
+
+Loop gain and phase at the four loads and three corners, from the loop testbench's break between
+the divider and the first stage's gate.
+
+![loop gain](img/loop.png)
+
+Load steps of 50 uA to 5 mA and back in 1 us.
+
+![load steps](img/step.png)
+
+Supply rejection against frequency at 5 mA.
+
+![supply rejection](img/psrr.png)
+
+VOUT over 30 fixed-seed mismatch samples at tt, 1 mA and 5 mA.
+
+![mismatch](img/mismatch.png)
+
+A hundred frames on the model at the three corners, and the first frame drawn out.
+
+![hundred frames](img/frames.png)
+
+The drawn core, from the GDS by layout/picture.py (`make pictures`).
+
+| kenrail_ea | kenrail_cbuf | kenrail_bias |
+|---|---|---|
+| ![kenrail_ea](img/kenrail_ea.png) | ![kenrail_cbuf](img/kenrail_cbuf.png) | ![kenrail_bias](img/kenrail_bias.png) |
+
+## The Verilog-A model
+
+model/kenrail.va models the whole regulator with the pins of kenrail. It holds the three stages
+and both current buffers as transconductances and capacitors, the slew currents of the first and
+second stages, the pass device's current as a smooth function of its gate, source and drain
+voltages, the core's wake-up delay after EN, the clamp of the pass gate in power-down, and the
+supply current. It is continuous in time, so it runs in any ngspice transient.
+
+To use it:
+
+    make model                                  # openvaf writes build/model/kenrail.osdi
+    python3 -m kenrail.modelfit blocks --out DIR --header H --netlist N
+
+The second command runs the block testbenches in benches/model/ at the corner of the header H
+(the kit's models, temperature and supply) on the cell netlists N, and writes the model card
+DIR/params.spice. Load the compiled model with `osdi build/model/kenrail.osdi` in the
+.spiceinit that your ngspice reads before the netlist, include the card, and instantiate it:
+
+    NKR vin vout vref en vss kenrail_m
+
+| Parameter | Meaning | Block testbench |
+|---|---|---|
+| ven_th, t_en, t_off, g_clamp | EN threshold, delays of the clamp's release and return, clamp conductance | pd.sp |
+| t_core, iq, ipd | core wake-up delay after EN, supply current on and off | core.sp |
+| kp, vtp, np, lambda, cgs, cgd, rdiv, kdiv | pass-device current and capacitances, divider | pass.sp |
+| cout | output capacitance | cout.sp |
+| itail, gm1, g1, c1, cm, gmm, vmq | first stage and its mirror | ea.sp |
+| i2q, i2max, gm2, v1q, g2, c2 | second stage | stage2.sp |
+| ibuf, iexcess, gmi, gmo, vsiq, vsoq, ci, co, rd, cd | current buffers, compensation capacitors, damper | cbuf.sp |
+
+The model bench (`benches/model.py`, a command bench of signoff/kenrail.toml) does this at each
+corner, runs the wake testbench's frame sequence on the model and on the transistors, and prints
+the model's error on the wake time (row model_wake, at most 15 % at tt).
+
+## Open items
+
+signoff/pending lists every row that is still missed. VOUT sigma is 27.9 mV against 10 mV at
+1 mA and 5 mA, and the first stage's mirror node rings after a 100 ns load step to 5 mA. Both are
+covered in the design notes, with the attempts made on them.
