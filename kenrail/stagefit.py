@@ -271,6 +271,34 @@ def series_capacitance(path, f, i, lo, hi):
     return c
 
 
+def gate_line(path, v, i_line):
+    """Current, slope and level of a buffer's gate line from a sweep of its hold.
+
+    The hold's current at 0 V is the line's feed, the level is where the hold takes nothing and
+    the slope is the line's conductance there.
+    """
+    if v[0] > 0.05:
+        raise FitError(f"{path}: the line sweep starts at {v[0]:.3f} V, above 0.05 V")
+    feed = -i_line[0]
+    level = _crossing(v, i_line, 0.0, path, "the line current")
+    slope = _local_slope(v, i_line, level, 10e-3)
+    _positive(path, feed=feed, slope=slope)
+    return feed, slope, level
+
+
+def line_capacitances(path, f, y_line, y_source, f_hi):
+    """Line capacitance to ground and its coupling to the buffer's source, up to f_hi.
+
+    The coupling is the median of Im(Y)/w of the source hold's current from 1 MHz, below which
+    the buffer's own transconductance turns it. It can be nil (the inner buffer's source sits
+    behind its degeneration resistor), so only the total must be positive.
+    """
+    _, total = shunt_capacitance(path, f, y_line, f_hi)
+    sel = _band(path, f, 1e6, f_hi)
+    coupling = max(float(np.median(y_source[sel].imag / (2 * np.pi * f[sel]))), 0.0)
+    return max(total - coupling, 0.0), coupling
+
+
 def fit_cbuf(folder):
     # The drain current left over at the operating point is the sources' excess over the sinks.
     path, vs, (i_drain, i_source) = _read(folder, "inner.dat", "idrain", "isource")
@@ -293,9 +321,19 @@ def fit_cbuf(folder):
 
     path, f, (yd,) = _read(folder, "damper.dat", "yd")
     _, _, _, cd = damped_admittance(path, f, yd, 100e6, rd)
-    return {"ibuf": (ibuf_inner + ibuf_outer) / 2, "gmi": gmi, "gmo": gmo, "vsiq": vsiq,
-            "vsoq": vsoq, "iexcess": max((excess_inner + excess_outer) / 2, 0.0),
-            "ci": ci, "co": co, "rd": rd, "cd": cd}
+    values = {"ibuf": (ibuf_inner + ibuf_outer) / 2, "gmi": gmi, "gmo": gmo, "vsiq": vsiq,
+              "vsoq": vsoq, "iexcess": max((excess_inner + excess_outer) / 2, 0.0),
+              "ci": ci, "co": co, "rd": rd, "cd": cd}
+
+    # gate lines
+    for line, buffer in (("vbi", "i"), ("vbo", "o")):
+        path, v, (i_line,) = _read(folder, f"{line}.dat", "iline")
+        feed, slope, level = gate_line(path, v, i_line)
+        path, f, (y_line, y_source) = _read(folder, f"{line}_ac.dat", "yline", "ysource")
+        ground, coupling = line_capacitances(path, f, y_line, y_source, 10e6)
+        values.update({f"vb{buffer}q": level, f"ib{buffer}": feed, f"gb{buffer}": slope,
+                       f"cb{buffer}": ground, f"cg{buffer}": coupling})
+    return values
 
 
 FITS = {

@@ -76,6 +76,22 @@ def write_cbuf(folder, ibuf_inner=29e-6, ibuf_outer=29e-6, gmi=130e-6, gmo=780e-
     current = np.arange(0, 2.5e-6, 0.5e-6)
     write_wrdata(folder / "rd.dat", "i-sweep", current, {"vnd": rd * current})
     write_wrdata(folder / "damper.dat", "frequency", FREQ, {"yd": damper(1e-6, 0.11e-12, rd, cd)})
+    write_lines(folder)
+
+
+def write_lines(folder, lines=(("vbi", 1.23, 2e-6, 3.2e-6, 0.09e-12, 0.0),
+                               ("vbo", 1.17, 2e-6, 3.3e-6, 0.18e-12, 0.1e-12))):
+    """Gate lines: a diode of the given slope above its knee fed by a current, and capacitances."""
+    f = np.logspace(3, 8, 101)
+    w = 2 * np.pi * f
+    for name, level, feed, slope, ground, coupling in lines:
+        v = np.arange(0, level + 0.3, 2e-3)
+        knee = level - feed / slope
+        current = slope * 0.03 * np.logaddexp(0, (v - knee) / 0.03) - feed
+        write_wrdata(folder / f"{name}.dat", "v-sweep", v, {"iline": current})
+        write_wrdata(folder / f"{name}_ac.dat", "frequency", f,
+                     {"yline": slope + 1j * w * (ground + coupling),
+                      "ysource": 1e-4 + 1j * w * coupling})
 
 
 def close(value, expected, tol=0.02):
@@ -143,6 +159,24 @@ def test_cbuf_known_answer(tmp_path):
                 "rd": 10.6e3, "cd": 0.99e-12, "iexcess": 2e-6, "vsiq": 0.45, "vsoq": 0.48}
     for name, value in expected.items():
         assert close(values[name], value), (name, values[name])
+
+
+def test_gate_lines_known_answer(tmp_path):
+    write_cbuf(tmp_path)
+    values = sf.fit_cbuf(tmp_path)
+    expected = {"ibi": 2e-6, "ibo": 2e-6, "gbi": 3.2e-6, "gbo": 3.3e-6, "vbiq": 1.23,
+                "vboq": 1.17, "cbi": 0.09e-12, "cbo": 0.18e-12, "cgo": 0.1e-12}
+    for name, value in expected.items():
+        assert close(values[name], value), (name, values[name])
+    assert values["cgi"] == 0.0
+
+
+def test_gate_line_sweep_must_start_at_zero(tmp_path):
+    write_cbuf(tmp_path)
+    v = np.arange(0.3, 1.5, 2e-3)
+    write_wrdata(tmp_path / "vbo.dat", "v-sweep", v, {"iline": 3.3e-6 * (v - 1.17)})
+    with pytest.raises(FitError, match="starts at"):
+        sf.fit_cbuf(tmp_path)
 
 
 def test_cbuf_mean_of_unequal_buffers(tmp_path):

@@ -31,8 +31,8 @@ VNGC ngc 0 0.7 AC 0
 VOUTC voutc 0 1.2 AC 0
 VSIC xcbufc.si 0 0.5
 VSOC xcbufc.so 0 0.5
-VBIC xcbufc.vbi 0 0.9
-VBOC xcbufc.vbo 0 0.9
+VBIC xcbufc.vbi 0 0.9 AC 0
+VBOC xcbufc.vbo 0 0.9 AC 0
 VCNC xcbufc.vcn 0 0.5
 VCPC xcbufc.vcp 0 1.2
 IND 0 xcbufc.nd DC 0
@@ -107,6 +107,31 @@ dc vsoc $&lo $&hi 2m
 let idrain = i(vn1mc)
 let isource = -i(vsoc)
 wrdata outer.dat idrain isource
+
+* sweep the gate lines
+* The line is held from 0 V, where the wake starts it, to above its operating point.
+let hi = op1.vbi_op + 0.3
+dc vbic 0 $&hi 2m
+let iline = -i(vbic)
+wrdata vbi.dat iline
+let hi = op1.vbo_op + 0.3
+dc vboc 0 $&hi 2m
+let iline = -i(vboc)
+wrdata vbo.dat iline
+
+* gate lines' admittance and their coupling to the buffer sources
+alter vbic acmag = 1
+ac dec 20 1k 100meg
+let yline = -i(vbic)
+let ysource = i(vsic)
+wrdata vbi_ac.dat yline ysource
+alter vbic acmag = 0
+alter vboc acmag = 1
+ac dec 20 1k 100meg
+let yline = -i(vboc)
+let ysource = i(vsoc)
+wrdata vbo_ac.dat yline ysource
+alter vboc acmag = 0
 
 * Ci from NG into the held SI
 alter vngc acmag = 1
