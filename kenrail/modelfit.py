@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kenrail.measure import MeasureError, column, read_wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
 
@@ -22,8 +24,9 @@ PARAMS = (
     "itail", "gm1", "g1", "c1", "cm", "gmm", "vmq",
     "i2q", "i2max", "gm2", "v1q", "g2", "c2",
     "ibuf", "gmi", "gmo", "iexcess", "vsiq", "vsoq", "ci", "co", "rd", "cd",
+    "vbiq", "vboq", "ibi", "ibo", "gbi", "gbo", "cbi", "cbo", "cgi", "cgo",
     "kp", "vtp", "np", "lambda", "cgs", "cgd", "rdiv", "kdiv",
-    "cout", "iq", "ipd",
+    "cout", "iq", "ipd", "tau_b", "kng", "kon",
 )
 
 BOLTZMANN = 1.380649e-23
@@ -215,6 +218,79 @@ def pass_fit(folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# fit the bias excess
+# ---------------------------------------------------------------------------------------------
+
+def bias_responses(t, ng, t_on, tau):
+    """Responses of the model's bias excess to the core start and to NG, for a given tau.
+
+    The excess b obeys tau db/dt + b = tau d(kon on - kng NG)/dt, so it is kon times the
+    first response plus kng times the second.
+    """
+    start = np.where(t >= t_on, np.exp(-np.clip(t - t_on, 0.0, None) / tau), 0.0)
+    fall = np.zeros_like(t)
+    for k in range(1, t.size):
+        dt = t[k] - t[k - 1]
+        decay = math.exp(-dt / tau)
+        fall[k] = fall[k - 1] * decay - (ng[k] - ng[k - 1]) * (1 + decay) / 2
+    return start, fall
+
+
+def fit_bias(t, ng, current, t_on, span=4e-6):
+    """tau_b, kng and kon from the bias current through a wake.
+
+    The excess is the current over its value at the end, from the core start to span later.
+    For each time constant on a grid, kng and kon follow from a linear least-squares fit, and
+    the best one is refined on a finer grid.
+    """
+    t = np.asarray(t, dtype=float)
+    ng = np.asarray(ng, dtype=float)
+    current = np.asarray(current, dtype=float)
+    final = float(np.mean(current[t >= t[-1] - 1e-6]))
+    if not final > 0:
+        raise FitError("bias fit: no bias current at the end of the wake")
+    excess = current / final - 1
+    use = (t >= t_on - 0.05e-6) & (t <= t_on + span)
+    if use.sum() < 20:
+        raise FitError(f"bias fit: {int(use.sum())} points after the core start, 20 or more are needed")
+
+    def solve(tau):
+        start, fall = bias_responses(t, ng, t_on, tau)
+        a = np.column_stack([start[use], fall[use]])
+        coef, *_ = np.linalg.lstsq(a, excess[use], rcond=None)
+        resid = float(np.sum((a @ coef - excess[use]) ** 2))
+        return resid, coef
+
+    grid = np.logspace(-8, -5, 121)
+    k = int(np.argmin([solve(x)[0] for x in grid]))
+    if k in (0, len(grid) - 1):
+        raise FitError("bias fit: the time constant is at the edge of its search range")
+    fine = np.logspace(math.log10(grid[k - 1]), math.log10(grid[k + 1]), 101)
+    tau = float(fine[int(np.argmin([solve(x)[0] for x in fine]))])
+    resid, (kon, kng) = solve(tau)
+    return {"tau_b": tau, "kng": max(float(kng), 0.0), "kon": max(float(kon), 0.0),
+            "rms": math.sqrt(resid / use.sum())}
+
+
+def bias_fit(folder):
+    """Registered fit of core.sp: tau_b, kng and kon from copy B's bias monitor."""
+    path = os.path.join(folder, "bias.dat")
+    try:
+        data = read_wrdata(path)
+        t = data["time"]
+        ng = column(data, "v(ngb)", path)
+        current = column(data, "ibias", path)
+    except MeasureError as exc:
+        raise FitError(str(exc)) from None
+    with open(os.path.join(folder, "core.log"), encoding="utf-8", errors="replace") as handle:
+        t_on = parse_values(handle.read(), ("t_on",), "core.log")["t_on"]
+    params = fit_bias(t, ng, current, t_on)
+    print(f"note: bias fit, tau_b {params['tau_b'] * 1e6:.3f} us, kng {params['kng']:.4f} 1/V, "
+          f"kon {params['kon']:.4f}, rms {params['rms']:.4f}", flush=True)
+    return params
+
+
+# ---------------------------------------------------------------------------------------------
 # write the card
 # ---------------------------------------------------------------------------------------------
 
@@ -255,16 +331,17 @@ Deck = namedtuple("Deck", "key file names source")
 
 DECKS = (
     Deck("pd", "pd.sp", ("ven_th", "t_en", "t_off", "g_clamp"), "own"),
-    Deck("core", "core.sp", ("t_core", "iq", "ipd"), "own"),
+    Deck("core", "core.sp", ("t_core", "iq", "ipd", "tau_b", "kng", "kon"), "own"),
     Deck("pass", "pass.sp", ("kp", "vtp", "np", "lambda", "cgs", "cgd", "rdiv", "kdiv"), "own"),
     Deck("cout", "cout.sp", ("cout",), "own"),
     Deck("ea", "ea.sp", ("itail", "gm1", "g1", "c1", "cm", "gmm", "vmq"), "stage"),
     Deck("stage2", "stage2.sp", ("i2q", "i2max", "gm2", "v1q", "g2", "c2"), "stage"),
     Deck("cbuf", "cbuf.sp", ("ibuf", "gmi", "gmo", "iexcess", "vsiq", "vsoq", "ci", "co", "rd",
-                             "cd"), "stage"),
+                             "cd", "vbiq", "vboq", "ibi", "ibo", "gbi", "gbo", "cbi", "cbo",
+                             "cgi", "cgo"), "stage"),
 )
 
-FITS = {"pass.sp": pass_fit}
+FITS = {"pass.sp": pass_fit, "core.sp": bias_fit}
 
 
 def select_decks(only=None):

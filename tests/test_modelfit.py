@@ -120,6 +120,45 @@ def test_pass_fit_too_few_points():
 # value lines
 # ---------------------------------------------------------------------------------------------
 
+def bias_wake(tau=0.4e-6, kng=0.2, kon=0.3, t_on=1.47e-6):
+    """Bias current of the model's excess through a wake with NG falling at 1.6 us."""
+    t = np.arange(0, 10e-6, 2e-9)
+    ng = 1.8 - 1.05 * 0.5 * (1 + np.tanh((t - 1.7e-6) / 60e-9))
+    start, fall = mf.bias_responses(t, ng, t_on, tau)
+    return t, ng, 1e-6 * (1 + kon * start + kng * fall)
+
+
+def test_bias_fit_known_answer():
+    t, ng, current = bias_wake()
+    params = mf.fit_bias(t, ng, current, 1.47e-6)
+    assert abs(params["tau_b"] / 0.4e-6 - 1) < 0.02
+    assert abs(params["kng"] / 0.2 - 1) < 0.02 and abs(params["kon"] / 0.3 - 1) < 0.02
+
+
+def test_bias_fit_separates_the_kicks():
+    t, ng, current = bias_wake(kng=0.0, kon=0.25)
+    params = mf.fit_bias(t, ng, current, 1.47e-6)
+    assert params["kng"] < 0.01 and abs(params["kon"] / 0.25 - 1) < 0.02
+
+
+def test_bias_fit_folder(tmp_path):
+    t, ng, current = bias_wake()
+    lines = ["time v(ngb) ibias"] + [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, ng, current)]
+    (tmp_path / "bias.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "core.log").write_text("t_on = 1.47e-6\n")
+    params = mf.bias_fit(tmp_path)
+    assert abs(params["kon"] / 0.3 - 1) < 0.02
+    (tmp_path / "core.log").write_text("t_core = 4.7e-7\n")
+    with pytest.raises(FitError, match="t_on"):
+        mf.bias_fit(tmp_path)
+
+
+def test_bias_fit_needs_a_current():
+    t, ng, current = bias_wake()
+    with pytest.raises(FitError, match="no bias current"):
+        mf.fit_bias(t, ng, 0 * current, 1.47e-6)
+
+
 def test_values_read():
     text = "Circuit: bench\nt_en = 6.5609E-08\nnote: t_en is measured at EN_I\n  t_off =  3.8e-09 \n"
     assert mf.parse_values(text, ["t_en", "t_off"]) == {"t_en": 6.5609e-08, "t_off": 3.8e-09}

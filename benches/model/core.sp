@@ -39,12 +39,19 @@ xpassb vinp voutb fbb 0 ngb kenrail_pass
 xcoutb voutb 0 kenrail_cout
 RLOAD voutb 0 1.2k
 
+* bias monitor of copy B
+* One NB unit mirrored onto a supply of its own gives the bias current through the wake
+* without adding to the supply current of copy B.
+VMONB dmonb 0 {vdd}
+XMONB dmonb nbb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
 .csparam vdd={vdd}
 .csparam ven={ven}
 
 .control
 set num_threads=1
-save v(en) v(n1a) v(nga) v(voutb) v(n1b) v(ngb) i(vvina) i(vvinb) i(vpass)
+save v(en) v(n1a) v(nga) v(voutb) v(n1b) v(ngb) i(vvina) i(vvinb) i(vpass) i(vmonb)
 tran 1n 10u 0 1n
 
 * time the wake of the core
@@ -76,10 +83,15 @@ end
 echo "t_core = $&t_core_s"
 echo "iq = $&iq_avg"
 echo "ipd = $&ipd_avg"
+echo "t_on = $&n1_start"
 
 * write the waveforms for plots
 set wr_singlescale
 set wr_vecnames
 wrdata core.dat v(en) v(n1a) v(nga) v(voutb) v(n1b) v(ngb)
+
+* write the bias current of copy B for the bias fit
+let ibias = -i(vmonb)
+wrdata bias.dat v(ngb) ibias
 .endc
 .end
