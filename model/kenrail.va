@@ -8,10 +8,10 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
     electrical VIN, VOUT, VREF, EN, VSS;
 
     // circuit nodes
-    electrical N1, N1M, NG, SI, SO, ND, FB;
+    electrical N1, N1M, NG, SI, SO, ND, FB, VBI, VBO;
 
-    // enable states (filter, EN_I, core), dimensionless 0 to 1
-    electrical ENF, ENI, CORE;
+    // enable states (filter, EN_I, core), dimensionless 0 to 1, and the bias excess
+    electrical ENF, ENI, CORE, BX;
 
     // enable chain
     parameter real ven_th = 0.9 from (0:inf);
@@ -49,6 +49,18 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
     parameter real rd = 10e3 from (0:inf);
     parameter real cd = 0.98e-12 from [0:inf);
 
+    // buffer gate lines
+    parameter real vbiq = 1.24 from (-inf:inf);
+    parameter real vboq = 1.18 from (-inf:inf);
+    parameter real ibi = 2e-6 from (0:inf);
+    parameter real ibo = 2e-6 from (0:inf);
+    parameter real gbi = 3.2e-6 from (0:inf);
+    parameter real gbo = 3.3e-6 from (0:inf);
+    parameter real cbi = 0.1e-12 from [0:inf);
+    parameter real cbo = 0.18e-12 from [0:inf);
+    parameter real cgi = 0 from [0:inf);
+    parameter real cgo = 0.1e-12 from [0:inf);
+
     // pass device and divider
     parameter real kp = 0.07 from (0:inf);
     parameter real vtp = 0.98 from (-inf:inf);
@@ -60,6 +72,11 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
     parameter real kdiv = 0.5 from (0:1);
     parameter real cout = 100e-12 from [0:inf);
 
+    // bias excess after the core start
+    parameter real tau_b = 0.4e-6 from (0:inf);
+    parameter real kng = 0.2 from [0:inf);
+    parameter real kon = 0.3 from [0:inf);
+
     // supply
     parameter real iq = 112e-6 from [0:inf);
     parameter real ipd = 1e-9 from [0:inf);
@@ -68,7 +85,7 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
     // the same order as the circuit's own.
     real cstate, wlogic, vknee, gpark, gleak, tfilt, tmin;
 
-    real ut, s_en, th_f, en_i, on;
+    real kb, ut, s_en, th_f, en_i, on;
     real tau_fr, tau_g, tau_kr, rate_f, rate_k;
     real vd, i_p1, im, am, i_m;
     real sq, vs2, v0, i_pd;
@@ -83,6 +100,19 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
                 softplus = arg + ln(1.0 + exp(-arg));
             else
                 softplus = ln(1.0 + exp(arg));
+        end
+    endfunction
+
+    // Current a gate line takes at v: a diode of slope gline above its knee, fed by iline, so
+    // that it takes nothing at vq.
+    analog function real line;
+        input v, vq, iline, gline;
+        real v, vq, iline, gline;
+        real knee, vk;
+        begin
+            knee = 0.05;
+            vk = vq - knee * ln(exp(min(iline / (gline * knee), 80.0)) - 1.0);
+            line = gline * knee * softplus((v - vk) / knee) - iline;
         end
     endfunction
 
@@ -127,23 +157,37 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
         I(CORE, VSS) <+ cstate * rate_k * (V(CORE, VSS) - en_i) + ddt(cstate * V(CORE, VSS));
         on = step(V(CORE, VSS) - 0.5, 0.5 * wlogic);
 
+        // The bias lines are kicked when the core starts and when NG falls, and recover slowly,
+        // so every current fed from PB or NB is scaled by 1 + excess.
+        I(BX, VSS) <+ cstate * V(BX, VSS) / tau_b + ddt(cstate * V(BX, VSS))
+            + ddt(cstate * (kng * V(NG, VSS) - kon * on));
+        kb = 1.0 + V(BX, VSS);
+
         // NG clamp and parked lines
         I(VIN, NG) <+ g_clamp * (1.0 - en_i) * V(VIN, NG);
         I(N1, VSS) <+ gpark * (1.0 - en_i) * V(N1, VSS);
         I(N1M, VSS) <+ gpark * (1.0 - en_i) * V(N1M, VSS);
         I(SI, VSS) <+ gpark * (1.0 - en_i) * V(SI, VSS);
         I(SO, VSS) <+ gpark * (1.0 - en_i) * V(SO, VSS);
+        I(VBI, VSS) <+ gpark * (1.0 - en_i) * V(VBI, VSS);
+        I(VBO, VSS) <+ gpark * (1.0 - en_i) * V(VBO, VSS);
+
+        // buffer gate lines
+        I(VBI, VSS) <+ en_i * line(V(VBI, VSS), vbiq, kb * ibi, gbi) + ddt(cbi * V(VBI, VSS));
+        I(VBI, SI) <+ ddt(cgi * V(VBI, SI));
+        I(VBO, VSS) <+ en_i * line(V(VBO, VSS), vboq, kb * ibo, gbo) + ddt(cbo * V(VBO, VSS));
+        I(VBO, SO) <+ ddt(cgo * V(VBO, SO));
 
         // stage 1
         vd = V(VREF, VSS) - V(FB, VSS);
-        i_p1 = on * itail * step(vd, itail / gm1);
+        i_p1 = on * kb * itail * step(vd, itail / gm1);
         I(VIN, N1) <+ i_p1 * tanh(V(VIN, N1) / vknee);
-        I(VIN, N1M) <+ (on * itail - i_p1) * tanh(V(VIN, N1M) / vknee);
+        I(VIN, N1M) <+ (on * kb * itail - i_p1) * tanh(V(VIN, N1M) / vknee);
         I(N1, VSS) <+ on * g1 * (V(N1, VSS) - v1q);
         I(N1, VSS) <+ ddt(c1 * V(N1, VSS));
 
         // mirror, diode side at N1M
-        im = 0.5 * itail + iexcess;
+        im = kb * (0.5 * itail + iexcess);
         am = gmm * ln(2.0) / im;
         i_m = im * pow(softplus(am * (V(N1M, VSS) - vmq)) / ln(2.0), 2);
         I(N1M, VSS) <+ i_m + ddt(cm * V(N1M, VSS));
@@ -153,26 +197,26 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
         sq = i2q / i2max;
         vs2 = i2q * (1.0 - sq) / gm2;
         v0 = v1q - vs2 * ln(sq / (1.0 - sq));
-        i_pd = on * i2max * step(V(N1, VSS) - v0, 2.0 * vs2);
+        i_pd = on * kb * i2max * step(V(N1, VSS) - v0, 2.0 * vs2);
         I(NG, VSS) <+ i_pd * tanh(V(NG, VSS) / vknee);
-        I(VIN, NG) <+ on * i2q * tanh(V(VIN, NG) / vknee);
+        I(VIN, NG) <+ on * kb * i2q * tanh(V(VIN, NG) / vknee);
         I(NG, VSS) <+ on * g2 * (V(NG, VSS) - 0.5 * V(VIN, VSS));
         I(NG, VSS) <+ ddt(c2 * V(NG, VSS));
 
         // inner buffer, source SI
         ai = 2.0 * ln(2.0) * gmi / ibuf;
-        i_ci = on * ibuf / ln(2.0) * softplus(ai * (vsiq - V(SI, VSS)));
-        I(VIN, N1) <+ on * (ibuf + iexcess) * tanh(V(VIN, N1) / vknee);
+        i_ci = on * kb * ibuf / ln(2.0) * softplus(ai * (V(VBI, SI) - vbiq + vsiq));
+        I(VIN, N1) <+ on * kb * (ibuf + iexcess) * tanh(V(VIN, N1) / vknee);
         I(N1, SI) <+ i_ci * tanh(V(N1, SI) / vknee);
-        I(SI, VSS) <+ on * ibuf * tanh(V(SI, VSS) / vknee);
+        I(SI, VSS) <+ on * kb * ibuf * tanh(V(SI, VSS) / vknee);
         I(NG, SI) <+ ddt(ci * V(NG, SI));
 
         // outer buffer, source SO
         ao = 2.0 * ln(2.0) * gmo / ibuf;
-        i_co = on * ibuf / ln(2.0) * softplus(ao * (vsoq - V(SO, VSS)));
-        I(VIN, N1M) <+ on * (ibuf + iexcess) * tanh(V(VIN, N1M) / vknee);
+        i_co = on * kb * ibuf / ln(2.0) * softplus(ao * (V(VBO, SO) - vboq + vsoq));
+        I(VIN, N1M) <+ on * kb * (ibuf + iexcess) * tanh(V(VIN, N1M) / vknee);
         I(N1M, SO) <+ i_co * tanh(V(N1M, SO) / vknee);
-        I(SO, VSS) <+ on * ibuf * tanh(V(SO, VSS) / vknee);
+        I(SO, VSS) <+ on * kb * ibuf * tanh(V(SO, VSS) / vknee);
         I(VOUT, SO) <+ ddt(co * V(VOUT, SO));
 
         // damper
@@ -205,5 +249,7 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
         I(NG, VSS) <+ gleak * V(NG, VSS);
         I(SI, VSS) <+ gleak * V(SI, VSS);
         I(SO, VSS) <+ gleak * V(SO, VSS);
+        I(VBI, VSS) <+ gleak * V(VBI, VSS);
+        I(VBO, VSS) <+ gleak * V(VBO, VSS);
     end
 endmodule
