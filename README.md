@@ -40,9 +40,10 @@ device. Only the regular 100 pF bank (kenrail_cout) is typed out by its script,
 cells/gen_kenrail_cout.py. The top level spice/kenrail.spice is hand-written SPICE. kenrail_ea,
 kenrail_cbuf and kenrail_bias are drawn in Magic by the scripts in layout/, and every
 whole-regulator bench simulates their extraction. kenrail_pd, kenrail_pass and kenrail_cout are
-not drawn yet and are simulated from their schematics. The benches in benches/ are plain ngspice
+not drawn and are simulated from their schematics. The benches in benches/ are plain ngspice
 decks, and kenrail/measure.py holds the phase-margin, settling, deviation and ringing
-measurements. kenrail has no digital logic: EN is buffered by transistors in kenrail_pd.
+measurements. kenrail has no digital logic, because EN is buffered by transistors in kenrail_pd, so
+it has no logic bench and no digital flow.
 
 ## Enable
 
@@ -128,6 +129,24 @@ attempt on it). N1M rings near 28 MHz after the 100 ns load-up edge, because the
 through Co has only about 10 deg of margin at 5 mA (design notes, item 32). The Verilog-A model,
 its hundred frames and the datasheet are not built.
 
+## Model and frames
+
+model/kenrail.va is a Verilog-A model of the whole regulator, with the pins of kenrail. Its
+parameters (transconductances, capacitances, slew currents, the pass device's curve, the core's
+wake-up delay, the bias excess during a wake, supply currents) are measured by the block benches
+in benches/model/ at the corner being run, and fitted by kenrail/modelfit.py and
+kenrail/stagefit.py. The model bench (benches/model.py, bench model of signoff/kenrail.toml) runs
+the block benches, writes the model card, runs the wake bench's frame sequence on the model and on
+the transistors, and prints the model's error on the wake time (row model_wake, at most 15 % at
+tt; the other corners print theirs).
+
+The same bench runs a hundred frames of duty-cycled EN on the model under a readout load profile.
+Each frame lasts 40 us. EN rises 1 us into the frame and falls at 31 us, with 1 ns edges, and the
+bank is switched with it. The bank draws 0.5 mA, with four row pulses to 5 mA that start 5, 11, 17
+and 23 us after EN rises (1 us up, 3 us held, 1 us down). The worst wake over the frames (row
+frames_wake, at most 3 us) and the worst deviation of VOUT from its settled value under the row
+pulses (row frames_dev, at most 200 mV) are rows at every corner.
+
 ## Layout
 
 | Cell | Size (um, GDS bounding box) | Picture |
@@ -142,24 +161,29 @@ by layout/picture.py (`make pictures`).
 
 ## Set-up
 
-You need ngspice, xschem, Magic, netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest, and `signoff`, the project's sign-off tool (`signoff help`). Only a run whose last line
+You need ngspice, xschem, Magic, netgen, OpenVAF, the SKY130 kit under `$PDK_ROOT`, Python 3 with
+numpy and pytest (matplotlib for the datasheet's curves), and `signoff`, the project's sign-off
+tool (`signoff help`). Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
     make netlist     # xschem writes each leaf cell's netlist into build/netlist
     make layout      # Magic draws kenrail_ea, kenrail_cbuf and kenrail_bias into build/layout
+    make model       # OpenVAF compiles model/kenrail.va into build/model/kenrail.osdi
     make sim         # the main job: the wake-up bench at the typical corner
-    make test        # pytest on the measurements, then signoff run on every configuration
+    make test        # pytest on the measurements and fits, then signoff run on every configuration
     make pictures    # the layout pictures in doc/img (needs KLayout's Python module)
     make crossings   # each block's shortest bench at the crossing corners, into doc/crossings.md
+    make datasheet   # curves and results table of doc/datasheet.md, from the runs of make test
 
 `bash .ci/run` installs what the tests use, runs `make test` and prints signoff/pending.
-`make crossings` is not part of CI.
+`make crossings` and `make datasheet` are not part of CI.
 
 ## Documents
 
 In doc/:
+- kenrail datasheet: the user guide, with every row's worst figure, its source and its run, and
+  the main curves.
 - kenrail design notes: each design failure met, its cause and its fix, the offset by function,
   and the attempts on rows still missed.
 - kenrail design review table: every review finding with its fix and the test or run that covers
