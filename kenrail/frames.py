@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from kenrail.measure import MeasureError, column, read_wrdata, settling_time
+from kenrail.measure import MeasureError, column, fail, read_wrdata, settling_time
 
 __all__ = ["FRAMES", "BAND", "SETTLE_AT", "DEVIATION_FROM", "Frame", "edges", "frame",
            "measure_frames", "main"]
@@ -102,13 +102,6 @@ def _parser():
     return parser
 
 
-def _fail(message):
-    line = "ERROR: " + " ".join(str(message).split())
-    sys.stdout.flush()
-    print(line, flush=True)
-    print(line, file=sys.stderr, flush=True)
-
-
 def main(argv=None):
     """Print frames_wake_us, frames_dev_mv and frames_count; returns the exit status."""
     args = _parser().parse_args(argv)
@@ -123,7 +116,7 @@ def main(argv=None):
         en = column(data, args.en, args.data, complex_required=False)
         frames = measure_frames(t, v, en, args.frames, args.band)
     except MeasureError as exc:
-        _fail(exc)
+        fail(exc)
         return 1
 
     # worst frames

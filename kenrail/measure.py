@@ -9,6 +9,7 @@ import numpy as np
 
 __all__ = [
     "MeasureError",
+    "fail",
     "read_wrdata",
     "loop_gain",
     "margins",
@@ -766,7 +767,8 @@ def _parser():
     return parser
 
 
-def _fail(message):
+def fail(message):
+    """Print an ERROR: line on stdout and stderr, the message on one line."""
     line = "ERROR: " + " ".join(str(message).split())
     sys.stdout.flush()
     print(line, flush=True)
@@ -779,15 +781,15 @@ def main(argv=None):
         args = _parser().parse_args(argv)
         lines, failure = args.func(args)
     except MeasureError as exc:
-        _fail(exc)
+        fail(exc)
         return 1
     except Exception as exc:  # a bug must still void the run with one line
-        _fail(f"internal error: {exc.__class__.__name__}: {exc}")
+        fail(f"internal error: {exc.__class__.__name__}: {exc}")
         return 1
     for line in lines:
         print(line)
     if failure is not None:
-        _fail(failure)
+        fail(failure)
         return 1
     return 0
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kenrail.measure import MeasureError, column, read_wrdata
+from kenrail.measure import MeasureError, column, fail, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -114,7 +114,7 @@ def _pass_start(vsg, vsd, current, ut):
         gain = np.polyfit(vsg[weak], np.log(current[weak]), 1)[0]
         if gain > 0:
             np_ = min(max(1.0 / (gain * ut), 1.0), 3.0)
-    return np.array([math.log(kp), vtp, math.log(np_), 0.1])
+    return np.array([math.log(kp), vtp, math.log(np_), math.sqrt(0.1)])
 
 
 def fit_pass(vsg, vsd, current, ut, floor=1e-9, iterations=200):
@@ -122,7 +122,8 @@ def fit_pass(vsg, vsd, current, ut, floor=1e-9, iterations=200):
 
     The residual is the difference of log(current + floor), so weak inversion weighs as much
     as strong inversion and currents far below the floor do not count. Returns a dict with the
-    four parameters and 'rms_log', the rms of the residual.
+    four parameters and 'rms_log', the rms of the residual. kp and np are fitted as logarithms
+    and lambda as a square root, so that none can leave its range in the model.
     """
     vsg = np.asarray(vsg, dtype=float)
     vsd = np.asarray(vsd, dtype=float)
@@ -134,7 +135,7 @@ def fit_pass(vsg, vsd, current, ut, floor=1e-9, iterations=200):
     target = np.log(current + floor)
 
     def residual(q):
-        model = pass_current(vsg, vsd, math.exp(q[0]), q[1], math.exp(q[2]), q[3], ut)
+        model = pass_current(vsg, vsd, math.exp(q[0]), q[1], math.exp(q[2]), q[3] ** 2, ut)
         return np.log(model + floor) - target
 
     # refine by Levenberg-Marquardt
@@ -166,7 +167,7 @@ def fit_pass(vsg, vsd, current, ut, floor=1e-9, iterations=200):
             break
         cost = cost_trial
     params = {"kp": math.exp(q[0]), "vtp": float(q[1]), "np": math.exp(q[2]),
-              "lambda": float(q[3]), "rms_log": math.sqrt(cost / r.size)}
+              "lambda": float(q[3]) ** 2, "rms_log": math.sqrt(cost / r.size)}
     if not all(math.isfinite(v) for v in params.values()):
         raise FitError("pass fit: no finite solution")
     return params
@@ -520,13 +521,6 @@ def plot_pass(folder, path, params=None):
 # parse the command line
 # ---------------------------------------------------------------------------------------------
 
-def _fail(message):
-    line = "ERROR: " + " ".join(str(message).split())
-    sys.stdout.flush()
-    print(line, flush=True)
-    print(line, file=sys.stderr, flush=True)
-
-
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m kenrail.modelfit",
                                      description="kenrail model parameters from block benches")
@@ -563,10 +557,10 @@ def main(argv=None):
             png = args.png or os.path.join(args.dir, "pass_fit.png")
             print(f"note: plot written to {plot_pass(folder, png)}")
     except FitError as exc:
-        _fail(exc)
+        fail(exc)
         return 1
     except Exception as exc:
-        _fail(f"internal error: {exc.__class__.__name__}: {exc}")
+        fail(f"internal error: {exc.__class__.__name__}: {exc}")
         return 1
     return 0
 

@@ -1,8 +1,6 @@
 """Tests of kenrail.frames."""
 
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+
+from helpers import figures, run_module  # noqa: E402
 
 from kenrail import frames as fr  # noqa: E402
 from kenrail.measure import MeasureError  # noqa: E402
@@ -23,17 +23,7 @@ VFINAL = 1.2
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, "-m", "kenrail.frames", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        m = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return run_module("kenrail.frames", *args)
 
 
 def synthetic(taus, dips, step=5e-9):

@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
+from helpers import figures, run_module  # noqa: E402
+
 from kenrail import measure as ms  # noqa: E402
 from kenrail.measure import MeasureError  # noqa: E402
 
@@ -23,18 +25,7 @@ from kenrail.measure import MeasureError  # noqa: E402
 # ---------------------------------------------------------------------------------------------
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, "-m", "kenrail.measure", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(stdout):
-    """name = number lines of a command's output."""
-    out = {}
-    for line in stdout.splitlines():
-        m = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*", line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return run_module("kenrail.measure", *args)
 
 
 def write_wrdata(path, scale_name, scale, columns):

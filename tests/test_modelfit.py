@@ -72,6 +72,15 @@ def test_pass_fit_known_answer(temp_c):
     assert fit["rms_log"] < 1e-4
 
 
+def test_pass_fit_keeps_lambda_in_range():
+    # a device whose current falls slightly with VSD must still give a lambda the model accepts
+    vsg, vsd, current, ut = sweep(dict(KNOWN, **{"lambda": 0.0}))
+    current = current * (1 - 0.006 * vsd)
+    fit = mf.fit_pass(vsg[vsg >= 0.2], vsd[vsg >= 0.2], current[vsg >= 0.2], ut)
+    assert 0.0 <= fit["lambda"] < 1e-3
+    assert fit["kp"] == pytest.approx(KNOWN["kp"], rel=0.05)
+
+
 def test_pass_fit_from_other_start():
     # a small strong-inversion device with a low threshold, far from the kit's pass device
     other = {"kp": 2e-3, "vtp": 0.45, "np": 1.3, "lambda": 0.3}

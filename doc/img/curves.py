@@ -46,23 +46,30 @@ def save(fig, out, name, note):
     print(f"wrote {path} ({os.path.getsize(path)} bytes)")
 
 
-# wake at three corners
-def wake(spec, out, note):
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, sharey=True)
+# two edges of VOUT side by side, at three corners
+def two_edges(files, edges, span, titles, xlabel):
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, sharey=True)
     for corner in CORNERS:
-        data = read_wrdata(need(os.path.join(spec, "wake", f"{corner}_iload_0.001", "wake.dat")))
+        data = read_wrdata(need(files[corner]))
         t = data["time"]
         v = column(data, "v(vout)")
-        for ax, t0 in ((ax1, 1e-6), (ax2, 26e-6)):
-            keep = (t >= t0 - 0.2e-6) & (t <= t0 + 3.5e-6)
+        for ax, t0 in zip(axes, edges):
+            keep = (t >= t0 + span[0]) & (t <= t0 + span[1])
             ax.plot((t[keep] - t0) * 1e6, v[keep], color=COLOURS[corner], label=corner)
-    ax1.set_title("wake from full decay", fontsize=10)
-    ax2.set_title("re-wake after 10 us off", fontsize=10)
-    for ax in (ax1, ax2):
+    for ax, title in zip(axes, titles):
+        ax.set_title(title, fontsize=10)
         ax.grid(True, alpha=0.3)
-        ax.set_xlabel("time after EN rises (us)")
-    ax1.set_ylabel("VOUT (V)")
-    ax1.legend(loc="lower right", fontsize=8)
+        ax.set_xlabel(xlabel)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(loc="lower right", fontsize=8)
+    return fig
+
+
+# wake at three corners
+def wake(spec, out, note):
+    files = {c: os.path.join(spec, "wake", f"{c}_iload_0.001", "wake.dat") for c in CORNERS}
+    fig = two_edges(files, (1e-6, 26e-6), (-0.2e-6, 3.5e-6),
+                    ("wake from full decay", "re-wake after 10 us off"), "time after EN rises (us)")
     save(fig, out, "wake.png", note)
 
 
@@ -94,21 +101,9 @@ def loop(spec, out, note):
 
 # load steps with 1 us edges
 def step(spec, out, note):
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, sharey=True)
-    for corner in CORNERS:
-        data = read_wrdata(need(os.path.join(spec, "step", corner, "step.dat")))
-        t = data["time"]
-        v = column(data, "v(vout)")
-        for ax, t0 in ((ax1, 5e-6), (ax2, 26e-6)):
-            keep = (t >= t0 - 1e-6) & (t <= t0 + 8e-6)
-            ax.plot((t[keep] - t0) * 1e6, v[keep], color=COLOURS[corner], label=corner)
-    ax1.set_title("50 uA to 5 mA in 1 us", fontsize=10)
-    ax2.set_title("5 mA to 50 uA in 1 us", fontsize=10)
-    for ax in (ax1, ax2):
-        ax.grid(True, alpha=0.3)
-        ax.set_xlabel("time after the edge starts (us)")
-    ax1.set_ylabel("VOUT (V)")
-    ax1.legend(fontsize=8)
+    files = {c: os.path.join(spec, "step", c, "step.dat") for c in CORNERS}
+    fig = two_edges(files, (5e-6, 26e-6), (-1e-6, 8e-6),
+                    ("50 uA to 5 mA in 1 us", "5 mA to 50 uA in 1 us"), "time after the edge starts (us)")
     save(fig, out, "step.png", note)
 
 

@@ -127,6 +127,41 @@ some on copies of the extracted netlists with values edited, as item 27 says.
     signoff/kenrail_bias.toml bias_start --schematic --corner ss_cold` and `signoff run
     signoff/kenrail_bias.toml` of 2026-12-25.
 
+### Model
+
+Items 35 to 39 come from `signoff sim signoff/kenrail.toml model` runs of 2026-12-25 on the
+extracted core, and from model-alone runs of benches/model/model_wake.sp with the cards they
+wrote.
+
+35. **The first model woke 17.8 % late at tt** (1.62 us against 1.39 us), with every parameter
+    from the block benches. The transistors' PB falls about 30 mV and NB rises about 28 mV from
+    the core's start through the fall of NG, and recover with a time constant of about 0.4 us.
+    Every current fed from PB or NB is 15 to 35 % higher during the wake, so the slew through Co
+    is 5.7 to 6.75 uA against a tail of 4.95 uA. Fix: a bias-excess state in the model, driven by
+    the core's start and by NG's fall, which scales every PB- and NB-fed current. Its time constant
+    and its two gains are fitted to an NB-unit monitor in the core bench. The buffers' gate lines
+    (VBI, VBO) became nodes of the model, measured by the buffer bench. The error is now 4.6 % at
+    tt, 2.8 % at ss_cold and 17.1 % at ff_hot.
+36. **The model still wakes 17 % late at ff_hot** (1.01 us against 0.86 us). Its VOUT reaches
+    0.6 V about 0.1 us before the transistors' does, but then takes 0.23 us from 1.1 V into the
+    12 mV band, against 0.05 us. The transistors' approach is underdamped (an overshoot of
+    11.7 mV) and the model's is not, so the model's outer loop is damped more than the circuit's
+    at ff_hot. At tt and ss_cold the approaches agree within 0.04 us. The row is specified at tt
+    only, and the other corners print their error. Not fixed.
+37. **The pass-device fit misses weak inversion.** The four-parameter shape that the model and the
+    fit share overestimates the current below a VSG of about 0.55 V at tt, and is off by -30 to
+    +14 % along the wake's trajectory. The fit weights log(I + 100 nA) over VSG 0.2 to 1.2 V, the
+    best of the ranges and floors tried. Not fixed.
+38. **The stage and buffer block benches ran ten times slower under signoff's .spiceinit.** With
+    ngspice's HSPICE mode (ngbehavior=hsa), every point of their DC sweeps fell back to gmin
+    stepping. Fix: kenrail/modelfit.py runs the block benches with an init file of its own that
+    leaves that mode out. Their operating points are the same in both modes (VOUT 1.19757 V, N1
+    0.80937 V, NG 0.73980 V at tt). The model's own decks and the transistors' wake still run
+    under signoff's init, which loads the compiled model.
+39. **ngspice repeats the PWL of a voltage source only** (`r=`), not that of a current source.
+    The frames bench feeds the bank's reference from a 1 S transconductance on a repeating PWL
+    voltage.
+
 ### Rows that hold at their limits
 
 These rows are met on the extracted core but with little margin, in the whole signoff run of
