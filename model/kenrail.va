@@ -111,7 +111,7 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
         real knee, vk;
         begin
             knee = 0.05;
-            vk = vq - knee * ln(exp(min(iline / (gline * knee), 80.0)) - 1.0);
+            vk = vq - knee * ln(exp(min(max(iline / (gline * knee), 1e-6), 80.0)) - 1.0);
             line = gline * knee * softplus((v - vk) / knee) - iline;
         end
     endfunction
@@ -161,7 +161,9 @@ module kenrail(VIN, VOUT, VREF, EN, VSS);
         // so every current fed from PB or NB is scaled by 1 + excess.
         I(BX, VSS) <+ cstate * V(BX, VSS) / tau_b + ddt(cstate * V(BX, VSS))
             + ddt(cstate * (kng * V(NG, VSS) - kon * on));
-        kb = 1.0 + V(BX, VSS);
+        // Keep the scale above 5 %, because a power-down from dropout (NG near VSS) can kick
+        // the excess below -1, and a negative feed has no solution in the gate lines.
+        kb = 0.05 + 0.05 * softplus((0.95 + V(BX, VSS)) / 0.05);
 
         // NG clamp and parked lines
         I(VIN, NG) <+ g_clamp * (1.0 - en_i) * V(VIN, NG);

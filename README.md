@@ -66,13 +66,17 @@ divider. Stop the bank's load after EN falls, or allow for the jump.
 
 ## Results
 
-Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 on this circuit (the day's
-last run, with the filtered EN input), with the drawn core extracted (capacitance) and kenrail_pd,
-kenrail_pass and kenrail_cout from their schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C)
-and ff_hot (1.98 V, 85 C). signoff's own table says "on the schematic" for these rows, and the
-View column gives what was simulated. Worst is the worst corner and load. Stretch rows gate
-nothing. The first fourteen rows are the specification's, the rest the project's own. The run's
-verdict was SIGNOFF OPEN: every row it missed is in signoff/pending.
+Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 with the Verilog-A model
+(the day's last run, `make test` on this circuit), with the drawn core extracted (capacitance) and
+kenrail_pd, kenrail_pass and kenrail_cout from their schematics, at tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C) and ff_hot (1.98 V, 85 C). signoff's own table says "on the schematic" for these
+rows, and the View column gives what was simulated. Worst is the worst corner and load. Stretch
+rows gate nothing. The first fourteen rows are the specification's, the rest the project's own.
+The run's spec check ended open: every row it missed is in signoff/pending. Its fault check
+failed, because the planted pass-device slip made the model bench stop at ff_hot on a negative
+channel-length coefficient from the pass fit (design notes, item 40). The fit was mended after
+the run, and the fault check passes in the run named there. The datasheet
+(doc/datasheet.md) carries the same table with the core's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +91,7 @@ verdict was SIGNOFF OPEN: every row it missed is in signoff/pending.
 | power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0020328 | uA | tt temp=85 | 0.0020328 | 0.0020328 | extracted core | met |
 | VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 27.912 | mV | tt iload=0.001, sigma of 30 samples | 27.912 | 27.912 | extracted core | missed, pending |
 | bias from zero to within 5% of its final current | at most 1 | 0.85209 | us | ss_cold | 0 | 0.85209 | extracted core | met |
-| model wake-up time against the transistors | at most 15 |  | % |  |  |  |  | not built, pending |
+| model wake-up time against the transistors | at most 15 | 4.5579 | % | tt | 4.5579 | 4.5579 | model against the extracted core | met |
 | supply rejection at 100 kHz, 5 mA | at least 30 | 22.357 | dB | ss_cold iload=0.005 | 22.357 | 25.267 | extracted core | missed, stretch (gates nothing) |
 | wake-up within 1.5 us | at most 1.5 | 2.2189 | us | ss_cold iload=0.001 | 0.8613 | 2.2189 | extracted core | missed, stretch (gates nothing) |
 | VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 2e-07 | mV | tt iload=5e-05 | 1e-07 | 2e-07 | extracted core | met |
@@ -111,6 +115,8 @@ verdict was SIGNOFF OPEN: every row it missed is in signoff/pending.
 | start-up branch current once running, as a share of the bias | at most 1 | 0.41157 | % | ff_hot | 0.32181 | 0.41157 | extracted core | met |
 | running bias current over its design value | at least 0.5 | 0.76706 |  | ss_cold | 0.76706 | 1.3426 | extracted core | met |
 | bias back within 5% of its running current after EN low pulses of 2 ns to 10 us | at most 1 | 0.67803 | us | ss_cold | 0.30904 | 0.67803 | extracted core | met |
+| hundred frames on the model: worst wake to within 12 mV, 0.5 mA | at most 3 | 2.1885 | us | ss_cold | 0.99177 | 2.1885 | model (parameters from the extracted core) | met |
+| hundred frames on the model: worst VOUT deviation from its settled value under row pulses of 0.5 to 5 mA in 1 us | at most 200 | 38.409 | mV | ff_hot | 35.837 | 38.409 | model (parameters from the extracted core) | met |
 
 Rows of the core alone come from the other configurations, run the same day. They are read on the
 core's own devices, whose names the extraction does not keep:
@@ -126,8 +132,7 @@ core's own devices, whose names the extraction does not keep:
 Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 27.9 mV against 10 mV, because the
 buffers' sources and sinks are too small for it (design notes, Offset by function, and the fifth
 attempt on it). N1M rings near 28 MHz after the 100 ns load-up edge, because the local loop
-through Co has only about 10 deg of margin at 5 mA (design notes, item 32). The Verilog-A model,
-its hundred frames and the datasheet are not built.
+through Co has only about 10 deg of margin at 5 mA (design notes, item 32).
 
 ## Model and frames
 

@@ -81,6 +81,52 @@ Verilog-A model, whose parameters the block testbenches measure at the same corn
 gate nothing.
 
 <!-- results table: written by doc/results.py (make datasheet); do not edit by hand -->
+| Row | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| VOUT at 1 mA, typical corner | at least 1.188, at most 1.212 | 1.1976 | V | tt iload=0.001 | extracted core | met |
+| VOUT from 50 uA to 5 mA, every corner | at least 1.164, at most 1.236 | 1.1914 | V | ff_hot iload=0.005 | extracted core | met |
+| loop phase margin, 50 uA to 5 mA, 100 pF | at least 45 | 47.458 | deg | ff_hot iload=5e-05 | extracted core | met |
+| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 2.2189 | us | ss_cold iload=0.001 | extracted core | met |
+| VOUT dip, load step 50 uA to 5 mA in 1 us | at most 200 | 143.95 | mV | ff_hot | extracted core | met |
+| VOUT peak, load step 5 mA to 50 uA in 1 us | at most 200 | 87.897 | mV | ff_hot | extracted core | met |
+| DC load regulation, 50 uA to 5 mA | at most 20 | 0.573 | mV | ff_hot | extracted core | met |
+| ground current at 50 uA load, load excluded | at most 120 | 116.3 | uA | tt iload=5e-05 | extracted core | met |
+| power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0020328 | uA | tt temp=85 | extracted core | met |
+| VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 27.912 | mV | tt iload=0.001, sigma of 30 samples | extracted core | missed, pending |
+| bias from zero to within 5% of its final current | at most 1 | 0.85209 | us | ss_cold | extracted core | met |
+| model wake-up time against the transistors | at most 15 | 4.5579 | % | tt | model and extracted core | met |
+| supply rejection at 100 kHz, 5 mA | at least 30 | 22.357 | dB | ss_cold iload=0.005 | extracted core | missed, stretch (gates nothing) |
+| wake-up within 1.5 us | at most 1.5 | 2.2189 | us | ss_cold iload=0.001 | extracted core | missed, stretch (gates nothing) |
+| VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 2e-07 | mV | tt iload=5e-05 | extracted core | met |
+| VOUT peak above its final value after each wake, 1 mA | at most 60 | 13.001 | mV | ff_hot iload=0.001 | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT about its final value after each wake (about 1 lasting, above 1 growing) | at most 0.5 | 0 |  | tt iload=0.001 | extracted core | met |
+| turning points of VOUT more than 2 mV off its final value after each wake | at most 8 | 2 |  | ff_hot iload=0.001 | extracted core | met |
+| VOUT peak to peak over the last 2 us of the 5 mA hold after the load step up | at most 5 | 1e-07 | mV | tt | extracted core | met |
+| VOUT peak to peak over the last 2 us of the 50 uA hold after the load release | at most 5 | 1e-07 | mV | tt | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT after each 1 us load edge | at most 0.5 | 0.26907 |  | ff_hot | extracted core | met |
+| turning points of VOUT more than 2 mV off its final value after each 1 us load edge | at most 8 | 3 |  | tt | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT after each 100 ns load edge, 50 uA to 5 mA and back | at most 0.5 | 0.49891 |  | ff_hot | extracted core | met |
+| turning points of VOUT more than 2 mV off its final value after each 100 ns load edge | at most 8 | 5 |  | ff_hot | extracted core | met |
+| largest ratio of successive half-cycle swings of N1M after each 1 us load edge | at most 0.5 | 0.4244 |  | ff_hot | extracted core | met |
+| turning points of N1M more than 2 mV off its final value after each 1 us load edge | at most 8 | 4 |  | tt | extracted core | met |
+| largest ratio of successive half-cycle swings of N1M after each 100 ns load edge | at most 0.5 | 0.87357 |  | ss_cold | extracted core | missed, pending |
+| turning points of N1M more than 2 mV off its final value after each 100 ns load edge | at most 8 | 16 |  | ss_cold | extracted core | missed, pending |
+| VOUT peak above its final value after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 60 | 44.789 | mV | ff_hot | extracted core | met |
+| worst recovery of VOUT into 12 mV of final after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 3 | 2.1176 | us | ss_cold | extracted core | met |
+| VOUT sigma at 5 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 27.916 | mV | tt iload=0.005, sigma of 30 samples | extracted core | missed, pending |
+| pass device \|VDS\| - \|VDSAT\| at 5 mA | at least 50 | 144.15 | mV | ss_cold | extracted core | met |
+| start-up branch current once running, as a share of the bias | at most 1 | 0.41157 | % | ff_hot | extracted core | met |
+| running bias current over its design value | at least 0.5 | 0.76706 |  | ss_cold | extracted core | met |
+| bias back within 5% of its running current after EN low pulses of 2 ns to 10 us | at most 1 | 0.67803 | us | ss_cold | extracted core | met |
+| hundred frames on the model: worst wake to within 12 mV, 0.5 mA | at most 3 | 2.1885 | us | ss_cold | model | met |
+| hundred frames on the model: worst VOUT deviation from its settled value under row pulses of 0.5 to 5 mA in 1 us | at most 200 | 38.409 | mV | ff_hot | model | met |
+| least \|VDS\| - \|VDSAT\| over the core devices meant to be saturated (tail, pair, mirror tops, stage 2, buffer CGs, sources, sinks and cascodes) | at least 50 | 53.711 | mV | ff_hot iload=0.005 | schematic | met |
+| total compensation capacitance (Ci, Co, damper), as simulated | at most 5 | 4.6873 | pF | ss_cold iload=5e-05 | schematic | met |
+| DC gain from FBG to NG, pass gate as load, pass device at 1 mA | at least 60 | 68.996 | dB | ff_hot | extracted | met |
+| outer over inner CG transconductance, from AC currents into SO and SI | at least 5 | 5.0002 |  | ff_hot | extracted | met |
+| bias from zero to within 5% of its final current, after an EN edge and a 100 us VIN ramp | at most 1 | 0.85209 | us | ss_cold | extracted | met |
+
+Run: whole signoff runs of 2026-12-25 with the Verilog-A model.
 <!-- end of results table -->
 
 ## Curves
@@ -101,7 +147,9 @@ Load steps of 50 uA to 5 mA and back in 1 us.
 
 ![load steps](img/step.png)
 
-Supply rejection against frequency at 5 mA.
+Supply rejection against frequency at 5 mA. Near 28 MHz a supply ripple reaches VOUT amplified
+by up to about 18 dB (ss_cold). This is the local loop through Co, which has little margin at
+5 mA (see Open items).
 
 ![supply rejection](img/psrr.png)
 
@@ -151,7 +199,19 @@ DIR/params.spice. Load the compiled model with `osdi build/model/kenrail.osdi` i
 
 The model bench (`benches/model.py`, a command bench of signoff/kenrail.toml) does this at each
 corner, runs the wake testbench's frame sequence on the model and on the transistors, and prints
-the model's error on the wake time (row model_wake, at most 15 % at tt).
+the model's error on the wake time (row model_wake, at most 15 % at tt). In the whole signoff run
+of 2026-12-25 with the Verilog-A model it printed:
+
+| Corner | Wake, model (us) | Wake, transistors (us) | Error | Frames: worst wake | Frames: worst deviation |
+|---|---|---|---|---|---|
+| tt | 1.430, 1.426 | 1.393, 1.364 | 4.6 % | 1.41 us | 37.5 mV |
+| ss_cold | 2.216, 2.192 | 2.219, 2.131 | 2.8 % | 2.19 us | 35.8 mV |
+| ff_hot | 1.008, 1.006 | 0.861, 0.986 | 17.1 % | 0.99 us | 38.4 mV |
+
+The two wake times are the first wake and the re-wake. At ff_hot the model's final approach is
+slower than the transistors', which overshoot by about 12 mV. The model does not reproduce the
+pass gate's undershoot when it first turns on, and its pass-device current is least accurate in
+weak inversion.
 
 ## Open items
 

@@ -129,7 +129,7 @@ some on copies of the extracted netlists with values edited, as item 27 says.
 
 ### Model
 
-Items 35 to 39 come from `signoff sim signoff/kenrail.toml model` runs of 2026-12-25 on the
+Items 35 to 40 come from `signoff sim signoff/kenrail.toml model` runs of 2026-12-25 on the
 extracted core, and from model-alone runs of benches/model/model_wake.sp with the cards they
 wrote.
 
@@ -161,6 +161,16 @@ wrote.
 39. **ngspice repeats the PWL of a voltage source only** (`r=`), not that of a current source.
     The frames bench feeds the bank's reference from a 1 S transconductance on a repeating PWL
     voltage.
+
+40. **The planted pass-device slip stopped the model bench at ff_hot instead of failing its
+    row.** With the pass device at a tenth of its width, the pass fit gave a channel-length
+    coefficient of -0.006 /V, below the model's range, and ngspice refused the card. Once the fit
+    was held to its range, the model's wake stopped at the power-down from dropout ("timestep
+    too small" just after EN fell): NG rose from 0.25 V to VIN, the bias excess fell below -1,
+    and the gate lines had a negative feed. Fix: the fit takes lambda as a square, and the
+    model keeps the bias scale above 5 %. Neither changes the clean runs (wake 1.430 and
+    1.426 us at tt, 1.008 and 1.006 us at ff_hot, as before). The figures are from the fault
+    run of `signoff run signoff/kenrail.toml` of 2026-12-25 and model-alone runs of its cards.
 
 ### Rows that hold at their limits
 
