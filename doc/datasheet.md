@@ -31,7 +31,7 @@ logic, because EN is buffered by transistors, so it has no logic testbench and n
 | Load | 50 uA to 5 mA, edges of 1 us or slower |
 | Output capacitance | 100 pF on chip, nothing else needed |
 
-Every figure below holds at the three corners that reach both ends of these ranges: tt (1.8 V,
+The figures below are taken at the three corners that reach both ends of these ranges: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 resistors and capacitors low). EN's high level is 1.8 V at tt, 1.98 V at ss_cold and 1.62 V at
 ff_hot.
@@ -40,12 +40,13 @@ ff_hot.
 
 Raise EN at the start of a frame and switch the bank on with it. The bias starts from zero, the
 core releases its parked lines, and VOUT rises at about 2 V/us (the first-stage tail current into
-Co) before it settles. Lower EN at the end of the frame. The pass gate is clamped to VIN within a
-few ns, and the supply current drops to a few nA.
+Co) before it settles. Lower EN at the end of the frame. The pass gate is clamped to VIN about
+20 ns later, and the supply current drops to a few nA.
 
 EN passes an RC filter and a Schmitt input. Every low pulse of 1 ns or more powers kenrail down
 for at least 60 ns, and the bias start-up fires again after it, so you need not hold EN low for
-any minimum time. VOUT is back within 12 mV at most 3 us after any such pulse.
+any minimum time. VOUT is back within 12 mV at most 3 us after each pulse of the EN pulse
+testbench (2 ns to 10 us, 1 mA).
 
 The pass device conducts until the clamp acts. If the bank stops drawing at the moment EN falls,
 VOUT jumps by up to 0.31 V and then decays through the divider. Stop the bank's load after EN
