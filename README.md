@@ -75,7 +75,9 @@ rows gate nothing. The first fourteen rows are the specification's, the rest the
 The run's spec check ended open: every row it missed is in signoff/pending. Its fault check
 failed, because the planted pass-device slip made the model bench stop at ff_hot on a negative
 channel-length coefficient from the pass fit (design notes, item 40). The fit was mended after
-the run, and the fault check passes in the run named there. The datasheet
+the run. The fault check then passed in `signoff run signoff/kenrail.toml --only faults` of
+2026-12-25: under the slip frames_dev was 161.6 mV at tt, 1023 mV at ss_cold and 85.0 mV at
+ff_hot (limit 200 mV), with no bench error at any corner. The datasheet
 (doc/datasheet.md) carries the same table with the core's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |

@@ -171,6 +171,9 @@ wrote.
     model keeps the bias scale above 5 %. Neither changes the clean runs (wake 1.430 and
     1.426 us at tt, 1.008 and 1.006 us at ff_hot, as before). The figures are from the fault
     run of `signoff run signoff/kenrail.toml` of 2026-12-25 and model-alone runs of its cards.
+    After the fix, `signoff run signoff/kenrail.toml --only faults` of 2026-12-25 passed: under
+    the slip frames_dev was 161.6 mV at tt, 1023 mV at ss_cold and 85.0 mV at ff_hot, against
+    37.5, 35.8 and 38.4 mV clean.
 
 ### Rows that hold at their limits
 
