@@ -26,7 +26,7 @@ RNG ngs ng 100
 
 .control
 set num_threads=1
-save v(vin) v(n1) v(n1m) i(vn1) i(vn1m) v(xdut.so) v(xdut.si) v(xdut.sid) v(xdut.vbo) v(xdut.vbi) v(xdut.vcn) v(xdut.vcp)
+save v(vin) v(n1) v(n1m) i(vn1) i(vn1m) v(xdut.so) v(xdut.si) v(xdut.sid) v(xdut.vbo) v(xdut.vbi) v(xdut.vcn) v(xdut.pbd)
 
 * check the operating point
 op
@@ -35,8 +35,8 @@ let sid_v = v(xdut.sid)
 let vbo_v = v(xdut.vbo)
 let vbi_v = v(xdut.vbi)
 let vcn_v = v(xdut.vcn)
-let vcp_v = v(xdut.vcp)
-echo "note: SO $&so_v V, SID $&sid_v V, VBO $&vbo_v V, VBI $&vbi_v V, VCN $&vcn_v V, VCP $&vcp_v V"
+let pbd_v = v(xdut.pbd)
+echo "note: SO $&so_v V, SID $&sid_v V, VBO $&vbo_v V, VBI $&vbi_v V, VCN $&vcn_v V, PBD $&pbd_v V"
 let in1m_ua = i(vn1m)*1e6
 let in1_ua = i(vn1)*1e6
 echo "note: net current into the N1M hold $&in1m_ua uA, into the N1 hold $&in1_ua uA"

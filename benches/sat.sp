@@ -35,9 +35,9 @@ end
 let m0 = (abs(@m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xea.xmt.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 let m1 = (abs(@m.xdut.xloop.xea.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xea.xm6.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 let m2 = (abs(@m.xdut.xloop.xcbuf.xmos.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xcbuf.xmos.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let m3 = (abs(@m.xdut.xloop.xcbuf.xmosc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xcbuf.xmosc.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let m3 = (abs(@m.xdut.xloop.xcbuf.xmosc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloop.xcbuf.xmosc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let m4 = (abs(@m.xdut.xloop.xcbuf.xmis.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xcbuf.xmis.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let m5 = (abs(@m.xdut.xloop.xcbuf.xmisc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xloop.xcbuf.xmisc.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let m5 = (abs(@m.xdut.xloop.xcbuf.xmisc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloop.xcbuf.xmisc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let m6 = (abs(@m.xdut.xloop.xea.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloop.xea.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let m7 = (abs(@m.xdut.xloop.xea.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloop.xea.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let m8 = (abs(@m.xdut.xloop.xea.xm3t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xloop.xea.xm3t.msky130_fd_pr__nfet_01v8[vdsat]))*1e3

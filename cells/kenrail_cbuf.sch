@@ -6,8 +6,8 @@ S {}
 E {}
 T {kenrail_cbuf: inner (Ci, NG to N1) and outer (Co, VOUT to N1M) common-gate buffers} -400 -560 0 0 0.35 0.35 {}
 T {Both buffers carry the same fixed current, so a common error of PB or NB cancels through the mirror.} -400 -536 0 0 0.2 0.2 {}
-T {Sources and sinks repeat the bias cell's own PB and NB units: 33 against 31 leaves 2 uA for the mirror at every corner.} -400 -512 0 0 0.2 0.2 {}
-T {NB is taken straight from the bias cell; EN_I only parks VCP.} -400 -488 0 0 0.2 0.2 {}
+T {Sources and sinks are degenerated units on local gate lines PBD and NBD: 33 against 30 leave 2.4 to 4.5 uA for the mirror.} -400 -512 0 0 0.2 0.2 {}
+T {PBD and NBD come from degenerated replicas fed by NB units; TP and TN pull them in at a wake. EN_I and ENB_I park every line.} -400 -488 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -200 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -380 -170 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -380 -140 0 0 {name=p3 lab=VOUT}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {outer CG, weak inversion: gm_o 0.7 to 0.85 mS} 80 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -200 0 0 {name=MOS
 L=2
-W=2
+W=4
 nf=1
 mult=33
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,14 +51,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 -230 0 1 {name=l5 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 500 -200 0 0 {name=l6 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 540 -230 0 1 {name=l5 sig_type=std_logic lab=SOS}
+C {devices/lab_pin.sym} 500 -200 0 0 {name=l6 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l7 sig_type=std_logic lab=XOS}
 C {devices/lab_pin.sym} 540 -200 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {outer source into N1M: 33 PB units} 500 -155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -200 0 0 {name=MOSC
-L=0.5
-W=60
+T {outer source into N1M: 33 units on PBD over RSO} 500 -155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -200 0 0 {name=MOSC
+L=1
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -67,14 +67,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 -230 0 1 {name=l9 sig_type=std_logic lab=XOS}
-C {devices/lab_pin.sym} 920 -200 0 0 {name=l10 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=l10 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 960 -170 0 1 {name=l11 sig_type=std_logic lab=N1M}
 C {devices/lab_pin.sym} 960 -200 0 1 {name=l12 sig_type=std_logic lab=VIN}
-T {source cascode} 920 -155 0 0 0.15 0.15 {}
+T {source cascode, low Vt, gate on PBD} 920 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -200 0 0 {name=MOKC
 L=0.5
 W=40
@@ -95,10 +95,10 @@ C {devices/lab_pin.sym} 1380 -170 0 1 {name=l15 sig_type=std_logic lab=XOK}
 C {devices/lab_pin.sym} 1380 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {sink cascode} 1340 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 -200 0 0 {name=MOK
-L=2
-W=1
+L=4
+W=2
 nf=1
-mult=31
+mult=30
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -109,10 +109,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1800 -230 0 1 {name=l17 sig_type=std_logic lab=XOK}
-C {devices/lab_pin.sym} 1760 -200 0 0 {name=l18 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1800 -170 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 -200 0 0 {name=l18 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 1800 -170 0 1 {name=l19 sig_type=std_logic lab=SKO}
 C {devices/lab_pin.sym} 1800 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {outer sink from SO: 31 NB units} 1760 -155 0 0 0.15 0.15 {}
+T {outer sink from SO: 30 units on NBD over RKO} 1760 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MI
 L=1
 W=16
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 500 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {degeneration about 5 kohm: gm_i 0.12 to 0.14 mS, gm_o/gm_i 5.5 or more} 500 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 0 0 0 {name=MIS
 L=2
-W=2
+W=4
 nf=1
 mult=33
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -155,14 +155,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 960 -30 0 1 {name=l28 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l29 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 960 -30 0 1 {name=l28 sig_type=std_logic lab=SIS}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l29 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l30 sig_type=std_logic lab=XIS}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l31 sig_type=std_logic lab=VIN}
-T {inner source into N1: 33 PB units} 920 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=MISC
-L=0.5
-W=60
+T {inner source into N1: 33 units on PBD over RSI} 920 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MISC
+L=1
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -171,14 +171,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 -30 0 1 {name=l32 sig_type=std_logic lab=XIS}
-C {devices/lab_pin.sym} 1340 0 0 0 {name=l33 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1340 0 0 0 {name=l33 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 1380 30 0 1 {name=l34 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l35 sig_type=std_logic lab=VIN}
-T {source cascode} 1340 45 0 0 0.15 0.15 {}
+T {source cascode, low Vt, gate on PBD} 1340 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 0 0 0 {name=MIKC
 L=0.5
 W=40
@@ -199,10 +199,10 @@ C {devices/lab_pin.sym} 1800 30 0 1 {name=l38 sig_type=std_logic lab=XIK}
 C {devices/lab_pin.sym} 1800 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {sink cascode} 1760 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MIK
-L=2
-W=1
+L=4
+W=2
 nf=1
-mult=31
+mult=30
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -213,10 +213,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l40 sig_type=std_logic lab=XIK}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l41 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 2220 30 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l41 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l42 sig_type=std_logic lab=SKI}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {inner sink from SID: 31 NB units} 2180 45 0 0 0.15 0.15 {}
+T {inner sink from SID: 30 units on NBD over RKI} 2180 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=CI model=cap_mim_m3_1 W=25.6 L=25.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 170 0 0 {name=l44 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 100 230 0 0 {name=l45 sig_type=std_logic lab=SI}
@@ -367,47 +367,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 570 0 1 {name=l79 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l80 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 540 630 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 630 0 1 {name=l81 sig_type=std_logic lab=CNS}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {long diode: VCN leaves 0.2 V across the sink units} 500 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 600 0 0 {name=MBPS
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 570 0 1 {name=l83 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l84 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 960 630 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 960 600 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {source cascode bias: 1 NB unit} 920 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 600 0 0 {name=MBP
-L=4
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 570 0 1 {name=l87 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1340 600 0 0 {name=l88 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1380 630 0 1 {name=l89 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1380 600 0 1 {name=l90 sig_type=std_logic lab=VIN}
-T {long diode: VCP leaves 0.3 V across the source units} 1340 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MKSO
 L=0.15
 W=1
@@ -538,6 +500,363 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 970 0 1 {name=l115 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 80 1000 0 0 {name=l116 sig_type=std_logic lab=EN_I}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l117 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l117 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 120 1000 0 1 {name=l118 sig_type=std_logic lab=VIN}
-T {park VCP at VIN} 80 1045 0 0 0.15 0.15 {}
+T {park PBD at VIN} 80 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 100 1200 0 0 {name=RSO
+L=104.483
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 1170 0 1 {name=l301 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 100 1230 0 1 {name=l302 sig_type=std_logic lab=SOS}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l303 sig_type=std_logic lab=VSS}
+T {outer source degeneration} 80 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 1200 0 0 {name=RSI
+L=104.483
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 520 1170 0 1 {name=l304 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 520 1230 0 1 {name=l305 sig_type=std_logic lab=SIS}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l306 sig_type=std_logic lab=VSS}
+T {inner source degeneration} 500 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 940 1200 0 0 {name=RPR
+L=208.765
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 940 1170 0 1 {name=l307 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 940 1230 0 1 {name=l308 sig_type=std_logic lab=PR}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l309 sig_type=std_logic lab=VSS}
+T {PBD diode degeneration} 920 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1200 0 0 {name=MPR
+L=2
+W=4
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1230 0 1 {name=l310 sig_type=std_logic lab=PBD}
+C {devices/lab_pin.sym} 1340 1200 0 0 {name=l311 sig_type=std_logic lab=PBD}
+C {devices/lab_pin.sym} 1380 1170 0 1 {name=l312 sig_type=std_logic lab=PR}
+C {devices/lab_pin.sym} 1380 1200 0 1 {name=l313 sig_type=std_logic lab=VIN}
+T {PBD diode} 1340 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1200 0 0 {name=MNR
+L=2
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1170 0 1 {name=l314 sig_type=std_logic lab=PBD}
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l315 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1800 1230 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1200 0 1 {name=l317 sig_type=std_logic lab=VSS}
+T {PBD current: NB units} 1760 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 100 1400 0 0 {name=RKO
+L=58.651
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 1370 0 1 {name=l318 sig_type=std_logic lab=SKO}
+C {devices/lab_pin.sym} 100 1430 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l320 sig_type=std_logic lab=VSS}
+T {outer sink degeneration} 80 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 1400 0 0 {name=RKI
+L=58.651
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 520 1370 0 1 {name=l321 sig_type=std_logic lab=SKI}
+C {devices/lab_pin.sym} 520 1430 0 1 {name=l322 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l323 sig_type=std_logic lab=VSS}
+T {inner sink degeneration} 500 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 940 1400 0 0 {name=RPK
+L=208.765
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 940 1370 0 1 {name=l324 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 940 1430 0 1 {name=l325 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 920 1400 0 0 {name=l326 sig_type=std_logic lab=VSS}
+T {NBD feed degeneration} 920 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1400 0 0 {name=MPK
+L=2
+W=4
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1430 0 1 {name=l327 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 1340 1400 0 0 {name=l328 sig_type=std_logic lab=PBD}
+C {devices/lab_pin.sym} 1380 1370 0 1 {name=l329 sig_type=std_logic lab=PK}
+C {devices/lab_pin.sym} 1380 1400 0 1 {name=l330 sig_type=std_logic lab=VIN}
+T {NBD current from PBD} 1340 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1780 1400 0 0 {name=RNR
+L=107.005
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1780 1370 0 1 {name=l331 sig_type=std_logic lab=NR}
+C {devices/lab_pin.sym} 1780 1430 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 1400 0 0 {name=l333 sig_type=std_logic lab=VSS}
+T {NBD diode degeneration} 1760 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=MNK
+L=4
+W=2
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1370 0 1 {name=l334 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 2180 1400 0 0 {name=l335 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 2220 1430 0 1 {name=l336 sig_type=std_logic lab=NR}
+C {devices/lab_pin.sym} 2220 1400 0 1 {name=l337 sig_type=std_logic lab=VSS}
+T {NBD diode} 2180 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1200 0 0 {name=MKND
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1170 0 1 {name=l338 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l339 sig_type=std_logic lab=ENB_I}
+C {devices/lab_pin.sym} 2220 1230 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1200 0 1 {name=l341 sig_type=std_logic lab=VSS}
+T {park NBD} 2180 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1600 0 0 {name=RCN
+L=9.068
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 1570 0 1 {name=l342 sig_type=std_logic lab=CNS}
+C {devices/lab_pin.sym} 100 1630 0 1 {name=l343 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 1600 0 0 {name=l344 sig_type=std_logic lab=VSS}
+T {VCN diode degeneration} 80 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1800 0 0 {name=MPT
+L=8
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l345 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l346 sig_type=std_logic lab=PBD}
+C {devices/lab_pin.sym} 120 1770 0 1 {name=l347 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 120 1800 0 1 {name=l348 sig_type=std_logic lab=VIN}
+T {PBD trip replica} 80 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MNT
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1770 0 1 {name=l349 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l350 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 540 1830 0 1 {name=l351 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 1800 0 1 {name=l352 sig_type=std_logic lab=VSS}
+T {PBD trip sink} 500 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1800 0 0 {name=MKT
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1830 0 1 {name=l353 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 920 1800 0 0 {name=l354 sig_type=std_logic lab=EN_I}
+C {devices/lab_pin.sym} 960 1770 0 1 {name=l355 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 960 1800 0 1 {name=l356 sig_type=std_logic lab=VIN}
+T {park TP at VIN} 920 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1800 0 0 {name=MIP
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1830 0 1 {name=l357 sig_type=std_logic lab=TPB}
+C {devices/lab_pin.sym} 1340 1800 0 0 {name=l358 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1380 1770 0 1 {name=l359 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1380 1800 0 1 {name=l360 sig_type=std_logic lab=VIN}
+T {TPB = not TP} 1340 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1800 0 0 {name=MIN
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1770 0 1 {name=l361 sig_type=std_logic lab=TPB}
+C {devices/lab_pin.sym} 1760 1800 0 0 {name=l362 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1800 1830 0 1 {name=l363 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1800 0 1 {name=l364 sig_type=std_logic lab=VSS}
+T {TP inverter} 1760 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1800 0 0 {name=MFP
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1770 0 1 {name=l365 sig_type=std_logic lab=PBD}
+C {devices/lab_pin.sym} 2180 1800 0 0 {name=l366 sig_type=std_logic lab=TPB}
+C {devices/lab_pin.sym} 2220 1830 0 1 {name=l367 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1800 0 1 {name=l368 sig_type=std_logic lab=VSS}
+T {PBD pull-down} 2180 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=MNU
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l369 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l370 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l371 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2000 0 1 {name=l372 sig_type=std_logic lab=VSS}
+T {NBD trip replica} 80 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2000 0 0 {name=MPU
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2030 0 1 {name=l373 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l374 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=l375 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=l376 sig_type=std_logic lab=VIN}
+T {NBD trip source} 500 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2000 0 0 {name=MKU
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1970 0 1 {name=l377 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l378 sig_type=std_logic lab=ENB_I}
+C {devices/lab_pin.sym} 960 2030 0 1 {name=l379 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 2000 0 1 {name=l380 sig_type=std_logic lab=VSS}
+T {park TN at VSS} 920 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2000 0 0 {name=MFN
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1970 0 1 {name=l381 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1340 2000 0 0 {name=l382 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1380 2030 0 1 {name=l383 sig_type=std_logic lab=NBD}
+C {devices/lab_pin.sym} 1380 2000 0 1 {name=l384 sig_type=std_logic lab=VSS}
+T {NBD pull-up} 1340 2045 0 0 0.15 0.15 {}

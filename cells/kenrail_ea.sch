@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 1380 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {mirror bottom, 16 um2; W/L 4 keeps the N1M pole above 20 MHz (W=4 L=4 rang at 5 mA)} 1340 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 -200 0 0 {name=M3T
 L=1
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1800 -230 0 1 {name=l17 sig_type=std_logic lab=N1M}
 C {devices/lab_pin.sym} 1760 -200 0 0 {name=l18 sig_type=std_logic lab=N1M}
 C {devices/lab_pin.sym} 1800 -170 0 1 {name=l19 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 1800 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {self-cascode top} 1760 -155 0 0 0.15 0.15 {}
+T {self-cascode top, 6 um2: 5.5 mV of VOUT sigma at W=4} 1760 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -200 0 0 {name=M4B
 L=2
 W=8
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 2220 -200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {mirror bottom, output side, matches M3B} 2180 -155 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M4T
 L=1
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
