@@ -32,12 +32,20 @@ proc trunk_x {net} {
 # device geometry lookups
 proc get {inst key} { global dev; return [dict get $dev($inst) $key] }
 
+# A device whose fingers sit in separate diffusions has dx, the finger pitch, and two strips a finger.
 proc strip_x {inst k} {
+    global dev
+    if {[dict exists $dev($inst) dx]} {
+        set side [expr {$k % 2 ? 0.5 : -0.5}]
+        return [expr {[gate_x $inst [expr {$k / 2}]] + $side * [get $inst pitch]}]
+    }
     return [expr {[get $inst ox] + ($k - [get $inst nf] / 2.0) * [get $inst pitch]}]
 }
 
 proc gate_x {inst k} {
-    return [expr {[get $inst ox] + ($k - ([get $inst nf] - 1) / 2.0) * [get $inst pitch]}]
+    global dev
+    set step [expr {[dict exists $dev($inst) dx] ? [get $inst dx] : [get $inst pitch]}]
+    return [expr {[get $inst ox] + ($k - ([get $inst nf] - 1) / 2.0) * $step}]
 }
 
 # extend source strips down to the guard ring

@@ -116,10 +116,10 @@ core's own devices, whose names the extraction does not keep:
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
-| least saturation margin over 17 core devices, three loads | at least 50 mV | 53.7 mV | ff_hot, 5 mA (M1) | schematic | `signoff run signoff/kenrail_core.toml` |
+| least saturation margin over 17 core devices, three loads | at least 50 mV | 51.7 mV | ss_cold, 5 mA (MIKC) | schematic | `signoff run signoff/kenrail_core.toml` |
 | compensation capacitance | at most 5 pF | 4.69 pF | ss_cold | schematic | same |
-| gm_o/gm_i of the buffers | at least 5 | 5.0002 | ff_hot | extracted | `signoff run signoff/kenrail_cbuf.toml` |
-| DC gain of stages 1 and 2 | at least 60 dB | 69.0 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
+| gm_o/gm_i of the buffers | at least 5 | 5.039 | ff_hot | extracted | `signoff run signoff/kenrail_cbuf.toml` |
+| DC gain of stages 1 and 2 | at least 60 dB | 69.1 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
 | bias start-up on the drawn bias | at most 1 us | 0.79 us | ss_cold | extracted | `signoff run signoff/kenrail_bias.toml` |
 
 Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 26.3 mV against 10 mV, because the
@@ -131,8 +131,8 @@ items 32 and 33). The Verilog-A model, its hundred frames and the datasheet are 
 
 | Cell | Size (um, GDS bounding box) | Picture |
 |---|---|---|
-| kenrail_ea | 58.94 x 82.83 | doc/img/kenrail_ea.png |
-| kenrail_cbuf | 70.28 x 241.92 | doc/img/kenrail_cbuf.png |
+| kenrail_ea | 58.94 x 83.83 | doc/img/kenrail_ea.png |
+| kenrail_cbuf | 92.54 x 452.93 | doc/img/kenrail_cbuf.png |
 | kenrail_bias | 216.65 x 110.13 | doc/img/kenrail_bias.png |
 
 Each cell has its own configuration of kind analog (signoff/kenrail_ea.toml and so on): DRC clean,
