@@ -766,8 +766,8 @@ C {devices/lab_pin.sym} 1800 1830 0 1 {name=l363 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1800 1800 0 1 {name=l364 sig_type=std_logic lab=VSS}
 T {TP inverter} 1760 1845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1800 0 0 {name=MFP
-L=1
-W=1
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -783,7 +783,7 @@ C {devices/lab_pin.sym} 2220 1770 0 1 {name=l365 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 2180 1800 0 0 {name=l366 sig_type=std_logic lab=TPB}
 C {devices/lab_pin.sym} 2220 1830 0 1 {name=l367 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 1800 0 1 {name=l368 sig_type=std_logic lab=VSS}
-T {PBD pull-down} 2180 1845 0 0 0.15 0.15 {}
+T {PBD pull-down, weak: a W=1 L=1 dropped PBD to 0 V on the drawn core} 2180 1845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=MNU
 L=8
 W=1

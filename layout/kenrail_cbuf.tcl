@@ -54,7 +54,7 @@ set bias_devices {
     xmnt  n 1    8   1 TP  VSS NB
     xmip  p 0.42 0.5 1 TPB VIN TP
     xmin  n 0.42 0.5 1 TPB VSS TP
-    xmfp  n 1    1   1 PBD VSS TPB
+    xmfp  n 0.42 4   1 PBD VSS TPB
     xmnu  n 1    8   1 TN  VSS NBD
     xmpu  p 2    8   1 TN  VIN PB
     xmfn  n 1    1   1 VIN NBD TN

@@ -22,6 +22,8 @@ IREF 0 bref {iload/10}
 * sources at the regulator's operating point, so that every probe acts on the block while the
 * regulator stays closed. The gate lines are held because N1 couples into VBI through the inner
 * buffer's gate, which would add about 0.35 pF at N1 below 10 MHz to the damper's admittance.
+* The sources' and sinks' local lines (PBD, NBD) come from the copy's own replicas, as in the
+* regulator.
 VVINC vinc 0 {vdd}
 XBIASC vinc 0 xdut.enb_i pbc nbc kenrail_bias
 XCBUFC vinc 0 voutc ngc n1c n1mc pbc nbc xdut.en_i xdut.enb_i kenrail_cbuf
@@ -34,7 +36,6 @@ VSOC xcbufc.so 0 0.5
 VBIC xcbufc.vbi 0 0.9 AC 0
 VBOC xcbufc.vbo 0 0.9 AC 0
 VCNC xcbufc.vcn 0 0.5
-VCPC xcbufc.vcp 0 1.2
 IND 0 xcbufc.nd DC 0
 
 * bias monitors
@@ -67,7 +68,6 @@ let so_op = v(xdut.xcbuf.so)
 let vbi_op = v(xdut.xcbuf.vbi)
 let vbo_op = v(xdut.xcbuf.vbo)
 let vcn_op = v(xdut.xcbuf.vcn)
-let vcp_op = v(xdut.xcbuf.vcp)
 echo "note: VOUT $&vout_op V, N1 $&n1_op V, N1M $&n1m_op V, NG $&ng_op V, SI $&si_op V, SO $&so_op V"
 if (vout_op < 1.1) | (vout_op > 1.3)
   echo "ERROR: VOUT $&vout_op V: the regulator does not regulate"
@@ -83,7 +83,6 @@ alter vsoc dc = $&so_op
 alter vbic dc = $&vbi_op
 alter vboc dc = $&vbo_op
 alter vcnc dc = $&vcn_op
-alter vcpc dc = $&vcp_op
 op
 let si_na = i(vsic)*1e9
 let so_na = i(vsoc)*1e9
