@@ -72,8 +72,9 @@ def main():
         print("note: transistor wake running", flush=True)
         wake = start(transistor_deck(os.path.join(out, "wake"), header, netlist))
 
-        # block decks and the parameter card
-        card = modelfit.run_blocks(os.path.join(out, "blocks"), header, netlist, ROOT)
+        # block decks and the parameter card, side by side (one ngspice process each)
+        card = modelfit.run_blocks(os.path.join(out, "blocks"), header, netlist, ROOT,
+                                   jobs=len(modelfit.DECKS))
 
         # model wake and frames
         runs = {}

@@ -127,10 +127,28 @@ foreach d xea.xmt xea.xm6
 end
 
 * buffer sources and sinks
+* The trip devices of the local lines (MPT, MNT, MIP, MIN, MFP, MNU, MPU, MFN) are left out:
+* they are off once the lines are in.
 set gi = 3
 set slope = $s_p
 set model = $p
-foreach d xcbuf.xmos xcbuf.xmosc xcbuf.xmis xcbuf.xmisc
+foreach d xcbuf.xmos xcbuf.xmis
+  setplot const
+  let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
+  let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
+  let m = @m.xdut.xloop.{$d}.m{$model}[m]
+  let d0 = @m.xdut.xloop.{$d}.m{$model}[delvto]
+  let sig = $slope / sqrt(w * l * m)
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0 + sig
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @m.xdut.xloop.{$d}.m{$model}[delvto] = d0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d sigma $&sig V, vout $&dv mV"
+end
+set slope = $s_pl
+set model = $pl
+foreach d xcbuf.xmosc xcbuf.xmisc
   setplot const
   let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
   let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
@@ -165,7 +183,7 @@ end
 set gi = 4
 set slope = $s_n
 set model = $n
-foreach d xcbuf.xmo xcbuf.xmi xcbuf.xmbo xcbuf.xmbi xcbuf.xmbn xcbuf.xmbps
+foreach d xcbuf.xmo xcbuf.xmi xcbuf.xmbo xcbuf.xmbi xcbuf.xmbn xcbuf.xmnr xcbuf.xmnk
   setplot const
   let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
   let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
@@ -181,7 +199,7 @@ foreach d xcbuf.xmo xcbuf.xmi xcbuf.xmbo xcbuf.xmbi xcbuf.xmbn xcbuf.xmbps
 end
 set slope = $s_p
 set model = $p
-foreach d xcbuf.xmbos xcbuf.xmbis xcbuf.xmbns xcbuf.xmbp
+foreach d xcbuf.xmbos xcbuf.xmbis xcbuf.xmbns xcbuf.xmpr xcbuf.xmpk
   setplot const
   let w = @m.xdut.xloop.{$d}.m{$model}[w] * 1e6
   let l = @m.xdut.xloop.{$d}.m{$model}[l] * 1e6
@@ -309,9 +327,33 @@ foreach d xpass.xra1 xpass.xra2 xpass.xra3 xpass.xra4 xpass.xra5 xpass.xra6 xpas
 end
 
 * buffer resistors
+* the sources' and sinks' degeneration
+set gi = 3
+set rw = 5.73
+foreach d xcbuf.xrso xcbuf.xrsi xcbuf.xrko xcbuf.xrki
+  setplot const
+  let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
+  let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]
+  let h0 = @r.xdut.xloop.{$d}.x0.rhead[resistance]
+  let sb = $s_rb / sqrt($rw * l)
+  let sh = $s_rh / sqrt($rw)
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0 * (1 + sb)
+  op
+  let dv = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rbody[resistance] = r0
+  let acc[$gi] = acc[$gi] + dv * dv
+  echo "note: $d body $&dv mV"
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0 * (1 + sh)
+  op
+  let dh = (v(vout) - v0) * 1e3
+  alter @r.xdut.xloop.{$d}.x0.rhead[resistance] = h0
+  let acc[$gi] = acc[$gi] + dh * dh
+  echo "note: $d heads $&dh mV"
+end
+* the inner degeneration and the gate-bias and local-line replicas
 set gi = 4
 set rw = 0.69
-foreach d xcbuf.xri
+foreach d xcbuf.xri xcbuf.xrpr xcbuf.xrpk xcbuf.xrnr
   setplot const
   let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
   let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]
@@ -332,7 +374,7 @@ foreach d xcbuf.xri
   echo "note: $d heads $&dh mV"
 end
 set rw = 0.35
-foreach d xcbuf.xrbo xcbuf.xrbi
+foreach d xcbuf.xrbo xcbuf.xrbi xcbuf.xrcn
   setplot const
   let l = @r.xdut.xloop.{$d}.x0.rbody[l] * 1e6 - 0.247
   let r0 = @r.xdut.xloop.{$d}.x0.rbody[resistance]

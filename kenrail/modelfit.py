@@ -9,6 +9,7 @@ import subprocess
 import sys
 import time
 from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -394,7 +395,7 @@ def block_environment(out):
     return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(out))
 
 
-def run_deck(deck, out, header, netlist, root, fits, benches=None):
+def run_deck(deck, out, header, netlist, root, fits, benches=None, env=None):
     """Run one deck in its own folder and return its parameters."""
     source = os.path.join(benches or BENCHES, deck.file)
     if not os.path.isfile(source):
@@ -404,7 +405,8 @@ def run_deck(deck, out, header, netlist, root, fits, benches=None):
     log_path = os.path.join(folder, deck.key + ".log")
     with open(log_path, "w", encoding="utf-8") as log:
         proc = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT, env=block_environment(out))
+                              stdout=log, stderr=subprocess.STDOUT,
+                              env=env if env is not None else block_environment(out))
     with open(log_path, encoding="utf-8", errors="replace") as handle:
         text = handle.read()
     where = f"{deck.file} ({log_path})"
@@ -435,18 +437,29 @@ def run_deck(deck, out, header, netlist, root, fits, benches=None):
     return {name: values[name] for name in deck.names}
 
 
-def run_blocks(out, header, netlist, root=ROOT, only=None, benches=None):
-    """Run the decks in table order, print the parameters and write out/params.spice."""
+def run_blocks(out, header, netlist, root=ROOT, only=None, benches=None, jobs=1):
+    """Run the decks, up to jobs at once, print the parameters and write out/params.spice.
+
+    The decks are independent, so they may run side by side, one ngspice process each. Once
+    all have ended, the error of the first failed deck in table order is raised.
+    """
     decks = select_decks(only)
     fits = fit_table(decks)
     os.makedirs(out, exist_ok=True)
-    params = {}
-    for deck in decks:
+    env = block_environment(out)
+
+    def one(deck):
         start = time.monotonic()
         print(f"note: {deck.file} running", flush=True)
-        values = run_deck(deck, out, header, netlist, root, fits, benches)
-        params.update(values)
+        values = run_deck(deck, out, header, netlist, root, fits, benches, env)
         print(f"note: {deck.file} done in {time.monotonic() - start:.1f} s", flush=True)
+        return values
+
+    params = {}
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        futures = [pool.submit(one, deck) for deck in decks]
+        for future in futures:
+            params.update(future.result())
     for name in PARAMS:
         if name in params:
             print(f"model_{name} = {params[name]:.6e}")
@@ -533,6 +546,7 @@ def _parser():
     p.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     p.add_argument("--root", default=str(ROOT))
     p.add_argument("--only", help="comma-separated deck keys: " + ",".join(d.key for d in DECKS))
+    p.add_argument("--jobs", type=int, default=1, help="decks run at once (default 1)")
 
     p = sub.add_parser("plot", help="plot DIR/pass's sweep against its fit")
     p.add_argument("dir")
@@ -551,7 +565,8 @@ def main(argv=None):
                 if not os.path.isfile(path):
                     raise FitError(f"no such file {path}")
             run_blocks(os.path.abspath(args.out), os.path.abspath(args.header),
-                       os.path.abspath(args.netlist), os.path.abspath(args.root), args.only)
+                       os.path.abspath(args.netlist), os.path.abspath(args.root), args.only,
+                       jobs=args.jobs)
         else:
             folder = os.path.join(args.dir, "pass")
             png = args.png or os.path.join(args.dir, "pass_fit.png")
