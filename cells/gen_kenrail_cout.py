@@ -4,11 +4,12 @@
 Every cap_mim_m3_1 unit is its own instance (no MF above 1), top plate c0 on VOUT through a
 res_high_po_0p69 unit of its own (L = 5 um, 2.88 kohm at typical), bottom plate c1 on VSS.
 The 55 resistors in parallel give the bank a series resistance of 52 ohm, whose zero near
-30 MHz gives the local loop through Co its margin at 5 mA (about 10 deg without it). The unit is the largest that the kit's MIM generator draws,
-30 um x 30 um; the kit model gives 2 fF/um^2 on the drawn size plus 0.15 um at typical,
-(30.15 um)^2 x 2 fF/um^2 = 1.818 pF, so 55 units make 100.0 pF. Measured on the netlist by
-an .ac run (1 V through 1 ohm, C = |I| / (2 pi f) at 100 kHz): 99.99 pF at tt, 112.2 pF with
-the caps high (ss_cold), 88.4 pF low (ff_hot).
+30 MHz gives the local loop through Co its margin at 5 mA (about 10 deg without it).
+The unit is the largest that the kit's MIM generator draws, 30 um x 30 um; the kit model
+gives 2 fF/um^2 on the drawn size plus 0.15 um at typical, (30.15 um)^2 x 2 fF/um^2 =
+1.818 pF, so 55 units make 100.0 pF. Measured on the netlist by
+an .ac run (1 V through 1 ohm, C = |I| / (2 pi f) at 100 kHz, series resistors included):
+100.0 pF at tt, 112.2 pF with the caps high (ss_cold), 88.5 pF low (ff_hot).
 
 Run from the project root:  python3 cells/gen_kenrail_cout.py
 """
@@ -31,8 +32,8 @@ def schematic() -> str:
         f"a res_high_po_0p69 of L={RL} um (2.88 kohm at typical), bottom plate c1 on VSS.",
         "The 52 ohm in series set a zero near 30 MHz for the local loop through Co at 5 mA.",
         "Kit model at typical: (30.15 um)^2 x 2 fF/um^2 = 1.818 pF a unit, 100.0 pF in all.",
-        "An .ac run of this netlist (C = |I| / (2 pi f) at 100 kHz): 99.99 pF at tt,",
-        "112.2 pF with the caps high (ss_cold), 88.4 pF low (ff_hot).} 0 -240 0 0 0.2 0.2 {}",
+        "An .ac run of this netlist (C = |I| / (2 pi f) at 100 kHz, resistors included): 100.0 pF at tt,",
+        "112.2 pF with the caps high (ss_cold), 88.5 pF low (ff_hot).} 0 -240 0 0 0.2 0.2 {}",
         "C {devices/iopin.sym} -120 -60 0 0 {name=p1 lab=VOUT}",
         "C {devices/iopin.sym} -120 -30 0 0 {name=p2 lab=VSS}",
     ]

@@ -766,7 +766,7 @@ C {devices/lab_pin.sym} 1800 1830 0 1 {name=l363 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1800 1800 0 1 {name=l364 sig_type=std_logic lab=VSS}
 T {TP inverter} 1760 1845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1800 0 0 {name=MFP
-L=4
+L=2
 W=0.42
 nf=1
 mult=1
@@ -783,7 +783,7 @@ C {devices/lab_pin.sym} 2220 1770 0 1 {name=l365 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 2180 1800 0 0 {name=l366 sig_type=std_logic lab=TPB}
 C {devices/lab_pin.sym} 2220 1830 0 1 {name=l367 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 1800 0 1 {name=l368 sig_type=std_logic lab=VSS}
-T {PBD pull-down, weak: a W=1 L=1 dropped PBD to 0 V on the drawn core} 2180 1845 0 0 0.15 0.15 {}
+T {PBD pull-down, weak: a W=1 L=1 dropped PBD to 0 V on the drawn core; L=4 cost 0.1 us of wake} 2180 1845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=MNU
 L=8
 W=1
@@ -860,3 +860,22 @@ C {devices/lab_pin.sym} 1340 2000 0 0 {name=l382 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1380 2030 0 1 {name=l383 sig_type=std_logic lab=NBD}
 C {devices/lab_pin.sym} 1380 2000 0 1 {name=l384 sig_type=std_logic lab=VSS}
 T {NBD pull-up} 1340 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MKN1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2170 0 1 {name=l385 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 80 2200 0 0 {name=l386 sig_type=std_logic lab=TPB}
+C {devices/lab_pin.sym} 120 2230 0 1 {name=l387 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2200 0 1 {name=l388 sig_type=std_logic lab=VSS}
+T {hold N1 while PBD is pulled in: stage 1 must not slew NG before the sources run} 80 2245 0 0 0.15 0.15 {}

@@ -24,7 +24,7 @@ set sink_rows {8 7 7 8 8 7 7 8}
 set park_w 1
 set park_l 0.15
 
-# power-down parks (drain, gate), source and ring on the rail
+# power-down parks and the hold of N1 during a wake (drain, gate), source and ring on the rail
 set parks {
     xmkso n SO  ENB_I
     xmksi n SI  ENB_I
@@ -36,6 +36,7 @@ set parks {
     xmku  n TN  ENB_I
     xmkbp p PBD EN_I
     xmkt  p TP  EN_I
+    xmkn1 n N1  TPB
 }
 
 # gate-bias, reference and wake devices (w, l, fingers)
@@ -54,7 +55,7 @@ set bias_devices {
     xmnt  n 1    8   1 TP  VSS NB
     xmip  p 0.42 0.5 1 TPB VIN TP
     xmin  n 0.42 0.5 1 TPB VSS TP
-    xmfp  n 0.42 4   1 PBD VSS TPB
+    xmfp  n 0.42 2   1 PBD VSS TPB
     xmnu  n 1    8   1 TN  VSS NBD
     xmpu  p 2    8   1 TN  VIN PB
     xmfn  n 1    1   1 VIN NBD TN
