@@ -10,9 +10,9 @@ set load_w 2
 set load_l 2
 set load_n 16
 set load_rows 2
-set mirror_bottom_w 4
+set mirror_bottom_w 3
 set mirror_bottom_l 2
-set mirror_top_w 3
+set mirror_top_w 6
 set mirror_top_l 1
 set cs_w 4
 set cs_l 1

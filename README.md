@@ -4,18 +4,22 @@ kenrail is a capacitor-less 1.2 V low-dropout regulator on SKY130 1.8 V devices 
 bank of an image-sensor readout chip. The bank is powered down between frames, so kenrail is woken
 by EN every frame and must bring VOUT within 12 mV of its final value in 3 us, bias start-up from
 zero included. It takes VIN from 1.62 to 1.98 V and a 0.6 V reference, and drives 50 uA to 5 mA
-into 100 pF of on-chip MIM capacitance.
+into 100 pF of on-chip MIM capacitance, which reaches VOUT through 52 ohm.
 
 Three gain stages are compensated by reverse nested Miller through two common-gate current
 buffers: Ci from the pass gate NG into the inner buffer, whose drain is N1, and Co from VOUT into
-the outer buffer, whose drain is N1M. Both buffers carry the same fixed current (33 PB units in,
-31 NB units out), so an error common to the two cancels through the stage-1 mirror. A series RC
+the outer buffer, whose drain is N1M. Both buffers carry the same fixed current (33 source units
+in, 30 sink units out), so an error common to the two cancels through the stage-1 mirror. The
+sources and sinks are degenerated units on local gate lines PBD and NBD, which replicas fed from
+NB set and two trip circuits pull in at each wake; N1 is held low until PBD is in. A series RC
 damper (1.0 pF, 10 kohm) on N1 damps the inner loop. The compensation totals 4.25 pF at typical.
+The output bank's 52 ohm of series resistance puts a zero near 30 MHz, which gives the local loop
+through Co its margin at 5 mA.
 
 | Pin | Direction | Function |
 |---|---|---|
 | VIN | supply | 1.62 to 1.98 V |
-| VOUT | output | 1.2 V, 50 uA to 5 mA, 100 pF on chip (kenrail_cout) |
+| VOUT | output | 1.2 V, 50 uA to 5 mA, 100 pF on chip with 52 ohm in series (kenrail_cout) |
 | VREF | input | 0.6 V reference |
 | EN | input | high: regulate; low: power-down, under 1 uA |
 | VSS | ground | |
@@ -32,7 +36,7 @@ damper (1.0 pF, 10 kohm) on N1 damps the inner loop. The compensation totals 4.2
                                │  └─ kenrail_cbuf: inner CG (source SI) ◄─ Ci ◄─ NG
                                └──── kenrail_cbuf: outer CG (source SO) ◄─ Co ◄─ VOUT
                                      damper on N1: 1.0 pF + 10 kohm to VSS
-                                                        kenrail_cout: 100 pF MIM on VOUT
+                                    kenrail_cout: 100 pF MIM, 52 ohm in series, on VOUT
 ```
 
 The leaf cells are xschem schematics in cells/, with the reason for each size written beside its
@@ -52,17 +56,19 @@ capacitor within 1 ns, so power-down starts at once, and the capacitor then rech
 235 kohm once EN is high again. Every EN low pulse of 1 ns or more therefore powers kenrail down
 for at least 60 ns, and the wake starts 60 to 70 ns after EN rises. You need not hold EN low for
 any minimum time. Pulses down to 0.5 ns (with 1 ns edges) were simulated at tt, ss_cold and ff_hot
-on the extracted core (`signoff sim` on a copy of the netlists, 2026-12-25), and none left kenrail
+on the extracted core (`signoff sim` on a copy of the netlists, 2026-12-25, before items 45 and
+46 of the design notes, which left kenrail_pd and kenrail_bias unchanged), and none left kenrail
 half powered down. After each power-down the bias start-up fires again, whatever the pulse's
 width. The enpulse bench applies low pulses of 2 ns to 10 us at 1 mA with the bank on, at every
 corner. In the whole signoff run below (extracted core) VOUT is back within 12 mV of its final
-value at most 2.12 us after each pulse (row en_pulse, at most 3 us) and overshoots by at most
-45 mV, at ff_hot after the shortest pulses (row en_pulse_overshoot, at most 60 mV).
+value at most 2.63 us after each pulse, at ss_cold (row en_pulse, at most 3 us), and overshoots
+by at most 23.1 mV, at ff_hot (row en_pulse_overshoot, at most 60 mV).
 
 The pass device conducts until NG is clamped to VIN, about 20 ns after EN falls. If the bank stops
-drawing at the same moment, VOUT jumps by up to 0.31 V (to 1.51 V at ss_cold after a 5 mA frame,
-in the wake bench of the whole signoff run below, extracted core) and then decays through the
-divider. Stop the bank's load after EN falls, or allow for the jump.
+drawing at the same moment (1 ns edge), VOUT jumps by up to 0.38 V for a few ns, while the bank's
+current stops in the output bank's 52 ohm, and stays up to 0.22 V high once the clamp has acted,
+then decays through the divider (wake bench of the whole signoff run below, after a 5 mA frame,
+extracted core). Stop the bank's load after EN falls, or allow for the jump.
 
 ## Results
 
@@ -72,69 +78,71 @@ kenrail_pd, kenrail_pass and kenrail_cout from their schematics, at tt (1.8 V, 2
 (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). signoff's own table says "on the schematic" for these
 rows, and the View column gives what was simulated. Worst is the worst corner and load. Stretch
 rows gate nothing. The first fourteen rows are the specification's, the rest the project's own.
-The run's spec check ended open: every row it missed is in signoff/pending. Its fault check
-failed, because the planted pass-device slip made the model bench stop at ff_hot on a negative
-channel-length coefficient from the pass fit (design notes, item 40). The fit was mended after
-the run. The fault check then passed in `signoff run signoff/kenrail.toml --only faults` of
-2026-12-25: under the slip frames_dev was 161.6 mV at tt, 1023 mV at ss_cold and 85.0 mV at
-ff_hot (limit 200 mV), with no bench error at any corner. The datasheet
-(doc/datasheet.md) carries the same table with the core's own rows.
+Every configuration of that run ended SIGNOFF PASS: every row is met but the two stretch rows,
+and signoff/pending is empty. Its fault check passed: under the planted pass-device slip
+frames_dev was 172.7 mV at tt, 1023 mV at ss_cold and 84.3 mV at ff_hot (limit 200 mV). The
+datasheet (doc/datasheet.md) carries the same table with the core's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| VOUT at 1 mA, typical corner | at least 1.188, at most 1.212 | 1.1976 | V | tt iload=0.001 | 1.1976 | 1.1976 | extracted core | met |
-| VOUT from 50 uA to 5 mA, every corner | at least 1.164, at most 1.236 | 1.1914 | V | ff_hot iload=0.005 | 1.1914 | 1.1984 | extracted core | met |
-| loop phase margin, 50 uA to 5 mA, 100 pF | at least 45 | 47.458 | deg | ff_hot iload=5e-05 | 47.458 | 78.655 | extracted core | met |
-| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 2.2189 | us | ss_cold iload=0.001 | 0.8613 | 2.2189 | extracted core | met |
-| VOUT dip, load step 50 uA to 5 mA in 1 us | at most 200 | 143.95 | mV | ff_hot | 97.359 | 143.95 | extracted core | met |
-| VOUT peak, load step 5 mA to 50 uA in 1 us | at most 200 | 87.897 | mV | ff_hot | 81.059 | 87.897 | extracted core | met |
-| DC load regulation, 50 uA to 5 mA | at most 20 | 0.573 | mV | ff_hot | 0.127 | 0.573 | extracted core | met |
-| ground current at 50 uA load, load excluded | at most 120 | 116.3 | uA | tt iload=5e-05 | 116.3 | 116.3 | extracted core | met |
-| power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0020328 | uA | tt temp=85 | 0.0020328 | 0.0020328 | extracted core | met |
-| VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 27.912 | mV | tt iload=0.001, sigma of 30 samples | 27.912 | 27.912 | extracted core | missed, pending |
+| VOUT at 1 mA, typical corner | at least 1.188, at most 1.212 | 1.198 | V | tt iload=0.001 | 1.198 | 1.198 | extracted core | met |
+| VOUT from 50 uA to 5 mA, every corner | at least 1.164, at most 1.236 | 1.1923 | V | ff_hot iload=0.005 | 1.1923 | 1.1985 | extracted core | met |
+| loop phase margin, 50 uA to 5 mA, 100 pF | at least 45 | 48.047 | deg | ff_hot iload=5e-05 | 48.047 | 78.795 | extracted core | met |
+| wake-up from enable to within 12 mV of final VOUT, bias from zero, 1 mA | at most 3 | 2.6596 | us | ss_cold iload=0.001 | 1.2714 | 2.6596 | extracted core | met |
+| VOUT dip, load step 50 uA to 5 mA in 1 us | at most 200 | 119.83 | mV | ff_hot | 84.949 | 119.83 | extracted core | met |
+| VOUT peak, load step 5 mA to 50 uA in 1 us | at most 200 | 85.846 | mV | ff_hot | 78.86 | 85.846 | extracted core | met |
+| DC load regulation, 50 uA to 5 mA | at most 20 | 0.535 | mV | ff_hot | 0.085 | 0.535 | extracted core | met |
+| ground current at 50 uA load, load excluded | at most 120 | 118.59 | uA | tt iload=5e-05 | 118.59 | 118.59 | extracted core | met |
+| power-down current from VIN, 85 C, VIN 1.8 V | at most 1 | 0.0023348 | uA | tt temp=85 | 0.0023348 | 0.0023348 | extracted core | met |
+| VOUT sigma at 1 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 6.5847 | mV | tt iload=0.001, sigma of 30 samples | 6.5847 | 6.5847 | extracted core | met |
 | bias from zero to within 5% of its final current | at most 1 | 0.85209 | us | ss_cold | 0 | 0.85209 | extracted core | met |
-| model wake-up time against the transistors | at most 15 | 4.5579 | % | tt | 4.5579 | 4.5579 | model against the extracted core | met |
-| supply rejection at 100 kHz, 5 mA | at least 30 | 22.357 | dB | ss_cold iload=0.005 | 22.357 | 25.267 | extracted core | missed, stretch (gates nothing) |
-| wake-up within 1.5 us | at most 1.5 | 2.2189 | us | ss_cold iload=0.001 | 0.8613 | 2.2189 | extracted core | missed, stretch (gates nothing) |
-| VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 2e-07 | mV | tt iload=5e-05 | 1e-07 | 2e-07 | extracted core | met |
-| VOUT peak above its final value after each wake, 1 mA | at most 60 | 13.001 | mV | ff_hot iload=0.001 | 2.265e-06 | 13.001 | extracted core | met |
+| model wake-up time against the transistors | at most 15 | 13.293 | % | tt | 13.293 | 13.293 | model against the extracted core | met |
+| supply rejection at 100 kHz, 5 mA | at least 30 | 22.349 | dB | ss_cold iload=0.005 | 22.349 | 25.213 | extracted core | missed, stretch (gates nothing) |
+| wake-up within 1.5 us | at most 1.5 | 2.6596 | us | ss_cold iload=0.001 | 1.2714 | 2.6596 | extracted core | missed, stretch (gates nothing) |
+| VOUT peak to peak 8 to 11 us after a 10% load step in 10 ns, at each phase-margin load (an unstable local loop voids pm) | at most 2 | 1e-07 | mV | tt iload=5e-05 | 0 | 1e-07 | extracted core | met |
+| VOUT peak above its final value after each wake, 1 mA | at most 60 | 3.5214 | mV | ff_hot iload=0.001 | 0.051937 | 3.5214 | extracted core | met |
 | largest ratio of successive half-cycle swings of VOUT about its final value after each wake (about 1 lasting, above 1 growing) | at most 0.5 | 0 |  | tt iload=0.001 | 0 | 0 | extracted core | met |
 | turning points of VOUT more than 2 mV off its final value after each wake | at most 8 | 2 |  | ff_hot iload=0.001 | 1 | 2 | extracted core | met |
-| VOUT peak to peak over the last 2 us of the 5 mA hold after the load step up | at most 5 | 1e-07 | mV | tt | 1e-07 | 1e-07 | extracted core | met |
-| VOUT peak to peak over the last 2 us of the 50 uA hold after the load release | at most 5 | 1e-07 | mV | tt | 1e-07 | 1e-07 | extracted core | met |
-| largest ratio of successive half-cycle swings of VOUT after each 1 us load edge | at most 0.5 | 0.26907 |  | ff_hot | 0 | 0.26907 | extracted core | met |
+| VOUT peak to peak over the last 2 us of the 5 mA hold after the load step up | at most 5 | 1e-07 | mV | tt | 0 | 1e-07 | extracted core | met |
+| VOUT peak to peak over the last 2 us of the 50 uA hold after the load release | at most 5 | 1e-07 | mV | tt | 0 | 1e-07 | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT after each 1 us load edge | at most 0.5 | 0.26076 |  | ff_hot | 0 | 0.26076 | extracted core | met |
 | turning points of VOUT more than 2 mV off its final value after each 1 us load edge | at most 8 | 3 |  | tt | 1 | 3 | extracted core | met |
-| largest ratio of successive half-cycle swings of VOUT after each 100 ns load edge, 50 uA to 5 mA and back | at most 0.5 | 0.49891 |  | ff_hot | 0.25203 | 0.49891 | extracted core | met |
-| turning points of VOUT more than 2 mV off its final value after each 100 ns load edge | at most 8 | 5 |  | ff_hot | 3 | 5 | extracted core | met |
-| largest ratio of successive half-cycle swings of N1M after each 1 us load edge | at most 0.5 | 0.4244 |  | ff_hot | 0 | 0.4244 | extracted core | met |
-| turning points of N1M more than 2 mV off its final value after each 1 us load edge | at most 8 | 4 |  | tt | 2 | 4 | extracted core | met |
-| largest ratio of successive half-cycle swings of N1M after each 100 ns load edge | at most 0.5 | 0.87357 |  | ss_cold | 0 | 0.87357 | extracted core | missed, pending |
-| turning points of N1M more than 2 mV off its final value after each 100 ns load edge | at most 8 | 16 |  | ss_cold | 2 | 16 | extracted core | missed, pending |
-| VOUT peak above its final value after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 60 | 44.789 | mV | ff_hot | 2.3754 | 44.789 | extracted core | met |
-| worst recovery of VOUT into 12 mV of final after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 3 | 2.1176 | us | ss_cold | 1.0308 | 2.1176 | extracted core | met |
-| VOUT sigma at 5 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 27.916 | mV | tt iload=0.005, sigma of 30 samples | 27.916 | 27.916 | extracted core | missed, pending |
-| pass device \|VDS\| - \|VDSAT\| at 5 mA | at least 50 | 144.15 | mV | ss_cold | 144.15 | 484.04 | extracted core | met |
+| largest ratio of successive half-cycle swings of VOUT after each 100 ns load edge, 50 uA to 5 mA and back | at most 0.5 | 0.35304 |  | ff_hot | 0 | 0.35304 | extracted core | met |
+| turning points of VOUT more than 2 mV off its final value after each 100 ns load edge | at most 8 | 4 |  | ff_hot | 1 | 4 | extracted core | met |
+| largest ratio of successive half-cycle swings of N1M after each 1 us load edge | at most 0.5 | 0.43828 |  | ff_hot | 0 | 0.43828 | extracted core | met |
+| turning points of N1M more than 2 mV off its final value after each 1 us load edge | at most 8 | 3 |  | ff_hot | 2 | 3 | extracted core | met |
+| largest ratio of successive half-cycle swings of N1M after each 100 ns load edge | at most 0.5 | 0.36909 |  | ff_hot | 0 | 0.36909 | extracted core | met |
+| turning points of N1M more than 2 mV off its final value after each 100 ns load edge | at most 8 | 3 |  | tt | 2 | 3 | extracted core | met |
+| VOUT peak above its final value after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 60 | 23.078 | mV | ff_hot | 14.068 | 23.078 | extracted core | met |
+| worst recovery of VOUT into 12 mV of final after EN low pulses of 2 ns to 10 us, 1 mA, bank on | at most 3 | 2.6301 | us | ss_cold | 1.271 | 2.6301 | extracted core | met |
+| VOUT sigma at 5 mA, no trim, 30 fixed-seed mismatch samples | at most 10 | 6.5849 | mV | tt iload=0.005, sigma of 30 samples | 6.5849 | 6.5849 | extracted core | met |
+| pass device \|VDS\| - \|VDSAT\| at 5 mA | at least 50 | 143.88 | mV | ss_cold | 143.88 | 483.16 | extracted core | met |
 | start-up branch current once running, as a share of the bias | at most 1 | 0.41157 | % | ff_hot | 0.32181 | 0.41157 | extracted core | met |
 | running bias current over its design value | at least 0.5 | 0.76706 |  | ss_cold | 0.76706 | 1.3426 | extracted core | met |
 | bias back within 5% of its running current after EN low pulses of 2 ns to 10 us | at most 1 | 0.67803 | us | ss_cold | 0.30904 | 0.67803 | extracted core | met |
-| hundred frames on the model: worst wake to within 12 mV, 0.5 mA | at most 3 | 2.1885 | us | ss_cold | 0.99177 | 2.1885 | model (parameters from the extracted core) | met |
-| hundred frames on the model: worst VOUT deviation from its settled value under row pulses of 0.5 to 5 mA in 1 us | at most 200 | 38.409 | mV | ff_hot | 35.837 | 38.409 | model (parameters from the extracted core) | met |
+| hundred frames on the model: worst wake to within 12 mV, 0.5 mA | at most 3 | 2.3613 | us | ss_cold | 0.99977 | 2.3613 | model (parameters from the extracted core) | met |
+| hundred frames on the model: worst VOUT deviation from its settled value under row pulses of 0.5 to 5 mA in 1 us | at most 200 | 38.214 | mV | ff_hot | 35.754 | 38.214 | model (parameters from the extracted core) | met |
 
 Rows of the core alone come from the other configurations, run the same day. They are read on the
 core's own devices, whose names the extraction does not keep:
 
 | Row | Limit | Worst | Where | View | Run |
 |---|---|---|---|---|---|
-| least saturation margin over 17 core devices, three loads | at least 50 mV | 53.7 mV | ff_hot, 5 mA (M1) | schematic | `signoff run signoff/kenrail_core.toml` |
+| least saturation margin over 17 core devices, three loads | at least 50 mV | 51.7 mV | ss_cold, 5 mA (MIKC) | schematic | `signoff run signoff/kenrail_core.toml` |
 | compensation capacitance | at most 5 pF | 4.69 pF | ss_cold | schematic | same |
-| gm_o/gm_i of the buffers | at least 5 | 5.0002 | ff_hot | extracted | `signoff run signoff/kenrail_cbuf.toml` |
-| DC gain of stages 1 and 2 | at least 60 dB | 69.0 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
+| gm_o/gm_i of the buffers | at least 5 | 5.039 | ff_hot | extracted | `signoff run signoff/kenrail_cbuf.toml` |
+| DC gain of stages 1 and 2 | at least 60 dB | 69.7 dB | ff_hot | extracted | `signoff run signoff/kenrail_ea.toml` |
 | bias start-up on the drawn bias | at most 1 us | 0.85 us | ss_cold | extracted | `signoff run signoff/kenrail_bias.toml` |
 
-Still open (signoff/pending): VOUT sigma at 1 mA and 5 mA, 27.9 mV against 10 mV, because the
-buffers' sources and sinks are too small for it (design notes, Offset by function, and the fifth
-attempt on it). N1M rings near 28 MHz after the 100 ns load-up edge, because the local loop
-through Co has only about 10 deg of margin at 5 mA (design notes, item 32).
+Nothing is open: signoff/pending is empty. Rows met with little margin: ground current 118.6 uA
+against 120 uA, the saturation margin 51.7 mV against 50 mV, gm_o/gm_i 5.04 against 5, the phase
+margin 48.0 deg against 45 (50 deg was hoped for), the wake 2.66 us at ss_cold against 3 us (the
+hold of N1 at each wake, design notes, item 45) and the model's wake error 13.3 % at tt against
+15 % (the model has no hold of N1). VOUT sigma is 6.58 mV against 10 mV (design notes, item 46
+and Offset by function). The two stretch rows are missed, each after the attempts that the
+design notes list under Stretch rows. The loop through Co owes its margin at 5 mA to the output
+bank's 52 ohm (design notes, item 41): capacitance added directly on VOUT lowers both margins
+(datasheet, Using kenrail).
 
 ## Model and frames
 
@@ -158,8 +166,8 @@ pulses (row frames_dev, at most 200 mV) are rows at every corner.
 
 | Cell | Size (um, GDS bounding box) | Picture |
 |---|---|---|
-| kenrail_ea | 58.94 x 82.83 | doc/img/kenrail_ea.png |
-| kenrail_cbuf | 70.28 x 241.92 | doc/img/kenrail_cbuf.png |
+| kenrail_ea | 58.94 x 85.83 | doc/img/kenrail_ea.png |
+| kenrail_cbuf | 92.54 x 456.54 | doc/img/kenrail_cbuf.png |
 | kenrail_bias | 216.65 x 110.13 | doc/img/kenrail_bias.png |
 
 Each cell has its own configuration of kind analog (signoff/kenrail_ea.toml and so on): DRC clean,
@@ -192,7 +200,7 @@ In doc/:
 - kenrail datasheet: the user guide, with every row's worst figure, its source and its run, and
   the main curves.
 - kenrail design notes: each design failure met, its cause and its fix, the offset by function,
-  and the attempts on rows still missed.
+  and the attempts on rows that were missed.
 - kenrail design review table: every review finding with its fix and the test or run that covers
   it today.
 - kenrail at the crossing corners: the crossings run's table.

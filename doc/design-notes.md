@@ -95,7 +95,8 @@ some on copies of the extracted netlists with values edited, as item 27 says.
     along that plateau. 100 fF more on N1 or ND costs about 7 deg, on SI about 4 deg. The loop
     bench's break at FBD reads 47 deg or more, because it leaves this loop closed. These figures
     come from copies of the extracted netlists with probes and kicks added, 2026-12-25.
-    Not fixed: the attempts are listed under Attempts on rows still missed.
+    Fixed by item 41, the output bank's series resistance. The attempts before it are listed
+    under Attempts on rows once missed.
 
 ### Enable
 
@@ -147,7 +148,8 @@ wrote.
     12 mV band, against 0.05 us. The transistors' approach is underdamped (an overshoot of
     11.7 mV) and the model's is not, so the model's outer loop is damped more than the circuit's
     at ff_hot. At tt and ss_cold the approaches agree within 0.04 us. The row is specified at tt
-    only, and the other corners print their error. Not fixed.
+    only, and the other corners print their error. Not fixed. On the circuit of items 41 to 43
+    the errors are 5.2 % at tt, 5.4 % at ss_cold and 9.4 % at ff_hot (the README's run).
 37. **The pass-device fit misses weak inversion.** The four-parameter shape that the model and the
     fit share overestimates the current below a VSG of about 0.55 V at tt, and is off by -30 to
     +14 % along the wake's trajectory. The fit weights log(I + 100 nA) over VSG 0.2 to 1.2 V, the
@@ -175,17 +177,95 @@ wrote.
     the slip frames_dev was 161.6 mV at tt, 1023 mV at ss_cold and 85.0 mV at ff_hot, against
     37.5, 35.8 and 38.4 mV clean.
 
+### The loop through Co and the matching
+
+Items 41 to 45 come from `signoff sim` runs of 2026-12-25: the loop bench and a Tian injection at
+M5's gate on the schematic (the latter on a copy of the netlists with the break added), and the
+wake, EN pulse and load-step benches on the extracted core.
+
+41. **The local loop through Co had about 10 deg of margin at 5 mA** (item 32). With the break at
+    M5's gate, the loop gain at ss_cold and 5 mA falls by about 12 dB an octave from 5 to 30 MHz,
+    with its phase flat near -170 deg: N1 and NG are both capacitive there (the damper's zero is at
+    16 MHz) and the mirror's N1M pole sits near 25 MHz. Changes of gain only slide the crossing
+    along that plateau, as the attempts below found. Fix: the output bank's own series
+    resistance. Each 1.8 pF unit of kenrail_cout reaches VOUT through a res_high_po_0p69 of
+    L = 5 um (2.88 kohm), 52 ohm for the 55 units, whose zero with the 100 pF near 30 MHz brings
+    the phase the loop lacks. Margin at M5's gate at 5 mA (schematic): 12.3 to 37.5 deg at
+    ss_cold, 13.8 to 39.1 deg at tt, 21.3 to 45.1 deg at ff_hot. The loop bench's margin at
+    ff_hot and 50 uA went from 46.5 to 47.2 deg (47.4 with L = 6 um). A lumped resistor of 20,
+    50, 80 and 120 ohm gave 29, 37, 36 and 30 deg at ss_cold, so the value sits near the best.
+    With a lumped 50 ohm, the 100 ns edge at ss_cold (schematic) left N1M's ring ratio at 0.26
+    against 0.99 and 4 turning points against 18, and the 1 us step's dip fell from 93.7 to
+    83.2 mV. Added capacitance on VOUT costs margin in both
+    loops: 10 pF more gave 28.8 deg at M5's gate (ss_cold, 5 mA) and 45.4 deg at the break
+    (ff_hot, 50 uA), and 30 pF gave 42.0 deg there, under the row.
+42. **With item 41, the degenerated sources and sinks of attempt 5 (below) are kept.** The margin
+    at M5's gate at 5 mA fell to 31.3, 32.5 and 37.5 deg (ss_cold, tt, ff_hot, schematic) and the
+    100 ns edge stayed clean on the extraction (N1M ring ratio 0.37 at most, 3 turning points).
+43. **The drawn core then overshot 364 mV on the re-wake at ss_cold,** and 397 mV after an EN
+    pulse. The schematic did not (10.5 mV). At a wake the trip of the sources' local line PBD
+    fires about 0.4 us after EN, and its pull-down MFP (W = 1, L = 1, about 100 uA) took PBD from
+    1.5 V to 0 V in about 30 ns, below its running level of 0.22 V, before the trip replica
+    could stop it. All 66 source units then gave several times their current, N1 rose to
+    1.25 V, NG fell to 0.25 V and VOUT rose to 1.55 V. PBD took about 1 us to climb back through
+    its diode's 1 uA. Fix: MFP at W = 0.42, L = 4, which slews PBD at about 2 V/us, so the trip
+    stops it within about 50 mV of its level. On the extraction: wake overshoot 7.3 mV at most,
+    EN pulse overshoot 23.1 mV, wake 1.83 us at ss_cold (2.22 us before). Found on a copy of the
+    extracted wake deck with the inner nodes saved. Item 45 changes MFP again, to L = 2.
+44. **The model's buffer bench held the source cascodes' gate line VCP,** which the degenerated
+    units no longer have (their cascodes sit on PBD), and ngspice stopped on the missing node.
+    Fix: the bench leaves the local lines to the copy's own replicas.
+
+45. **At the crossing corner ss_cold_lo the re-wake still overshot 190 mV** (`make crossings`,
+    2026-12-25; 1.62 V, -20 C, resistors and capacitors low). The stage-1 tail charged N1 while
+    PBD was still being pulled in, so when the sources came up NG fell to 0.25 V and VOUT rose
+    from 0 to 1.38 V in about 50 ns. The outer buffer could not slow it: VOUT's fall under the
+    bank at EN had pushed SO to -0.4 V through Co, and SO was not back at its level. Fix: MKN1
+    holds N1 at VSS while the PBD trip is active (TPB high), so stage 1 starts only once the
+    sources run, and MFP goes to W = 0.42, L = 2, which brings PBD in sooner. The overshoot is
+    now 3.5 mV at most at the three corners (ff_hot) and 0.11 mV at the crossing corners (`make
+    crossings`). Cost: the wake at ss_cold goes from 1.83 to 2.66 us and the recovery after EN
+    pulses from 1.75 to 2.63 us, against 3 us, because N1 now charges from VSS after the hold,
+    while the sinks' line is still above its level (item 47). A clamp of SO from VIN with
+    its gate on VCN also removed the overshoot, but it conducts at SO's operating point (VOUT
+    moved 0.9 mV at ss_cold_lo); one gated from NB, which holds SO near 0 V, made it worse
+    (269 mV). These were tried on copies of the extracted crossing wake deck.
+46. **With item 45 the whole signoff run gave vout_sigma 10.08 mV at 1 mA and at 5 mA** (`make
+    test`, 2026-12-25), against 9.51 mV before it. The offset bench still gave 8.85 mV, so the
+    spread itself had not grown: a new device (MKN1) changes which fixed-seed draw falls on which
+    device, and 8.85 mV left no room for the spread of a 30-sample sigma (about 13 %). The
+    mirror tops were the largest term, 4.27 mV of VOUT each at W = 6, L = 1. Fix: tops at W = 12, L = 1 and bottoms at
+    W = 6, L = 2 (were 8). Wider tops pull N1M down, and with the old bottoms the outer CG MO kept
+    only 34 mV over VDSAT at ff_hot; the narrower bottoms lift N1M back (MO 54 mV). Longer tops
+    (L = 1.5 or 2) and a lower SO (RBO at 219 um) left N1M ringing after the 100 ns load edge at
+    ss_cold. The trials are listed under Attempts on rows once missed.
+47. **With item 45 the model's wake is 0.25 to 0.27 us shorter than the transistors'** (model_wake
+    13.3 % at tt, 11.0 % at ss_cold and 20.0 % at ff_hot, against 5.2 to 9.4 % before; whole
+    signoff run named in the README). The core bench's start time t_core covers the hold, but
+    after it N1 climbs from 0.35 to 0.85 V in about 0.8 us on the transistors and in 0.2 us in the
+    model. On a copy of the extracted wake deck at tt with the device currents saved, the inner
+    sources gave 41 to 36 uA into N1 between 1.8 and 2.0 us while the inner CG MI took 45 to
+    40 uA to the sinks, whose line NBD its pull-up MFN had left up to 0.19 V above its running
+    level; N1 kept about 1 uA of the 4.8 uA tail. The model's buffers run at their settled
+    currents from the start. MFN at W = 0.42, L = 4 (from W = 1, L = 1) kept NBD within 50 mV of
+    its level and gained 0.09 us at tt (1.81 against 1.90 us); it is not adopted, because it was
+    not run at the crossing corner ss_cold_lo, where NBD must still be in before stage 1 starts.
+    Not fixed: row model_wake is met at tt.
+
 ### Rows that hold at their limits
 
-These rows are met on the extracted core but with little margin, in the whole signoff run of
-2026-12-25 and the cell configurations of the same day:
+These rows are met but with little margin, in the whole signoff run of 2026-12-25 named in the
+README (extracted core) and the cell configurations of the same run:
 
 | Row | Figure | Limit | Where |
 |---|---|---|---|
-| step_fast_ring | 0.499 | at most 0.5 | ff_hot |
-| cbuf_gm_ratio | 5.0002 | at least 5 | ff_hot |
-| iq | 116.3 uA | at most 120 uA | tt |
-| pm | 47.5 deg | at least 45 (50 hoped) | ff_hot, 50 uA |
+| iq | 118.6 uA | at most 120 uA (105 hoped) | tt |
+| wake | 2.66 us | at most 3 us | ss_cold, 1 mA (item 45) |
+| model_wake | 13.3 % | at most 15 % | tt (item 47) |
+| sat_core | 51.7 mV | at least 50 mV | ss_cold, 5 mA (MIKC), schematic |
+| cbuf_gm_ratio | 5.04 | at least 5 | ff_hot |
+| step_inner_ring | 0.44 | at most 0.5 | ff_hot |
+| pm | 48.0 deg | at least 45 (50 hoped) | ff_hot, 50 uA |
 | bias_start | 0.99 us | at most 1 us | ss_cold_lo (crossing corner, `make crossings`) |
 
 ### Numbers that moved from the plan
@@ -197,37 +277,44 @@ These rows are met on the extracted core but with little margin, in the whole si
 | Damper | 1.0 pF, 20 kohm | 1.0 pF, 10 kohm | 40 kohm rang on the drawn core (item 27) |
 | Compensation in all | 4.3 pF at most | 4.25 pF nominal, 4.69 pF at ss_cold | row ccomp |
 | Stage 2 | 16 uA | 32 uA, W = 8 | items 24, 27 |
-| Buffer currents | 35 uA each | 33 source, 31 sink units | items 21, 22 |
-| Sources and sinks | about 800 um2 each, strong inversion | 132 um2 (pfet), 62 um2 (nfet), moderate inversion | item 21; the cost is vout_sigma (below) |
+| Buffer currents | 35 uA each | 33 source, 30 sink units | items 21, 22, attempt 5 on vout_sigma |
+| Sources and sinks | about 800 um2 each, strong inversion | 264 um2 of W = 4, L = 2 pfet units over 6.0 kohm; 240 um2 of W = 2, L = 4 nfet units over 3.4 kohm; on local lines PBD and NBD | degeneration in place of area (attempt 5 on vout_sigma, items 42, 43) |
 | Input pair | 100 um2 or more | 150 um2 (W = 30, L = 5), gm1 about 29 uS | A1 |
-| Ground current | about 105 uA | about 116 uA | stage 2 at 32 uA |
+| Ground current | about 105 uA | 118.6 uA | stage 2 at 32 uA, the local lines' replicas |
+| Stage-1 mirror | not set | bottoms W = 6, L = 2; self-cascode tops W = 12, L = 1 | the tops' VOUT sigma (5.5 mV each at W = 4, 4.3 mV at W = 6) against N1M's level and ringing (item 46) |
+| Output bank | 100 pF | 100 pF with 52 ohm in series | the loop through Co at 5 mA (item 41) |
 
 ## Offset by function
 
 VOUT's offset sigma at 1 mA and tt, by function, from the core configuration's offset bench
-(`signoff sim signoff/kenrail_core.toml offset --corner tt`, 2026-12-25, schematic). It steps each
-device's threshold by its kit sigma (slope over the square root of W L m) and each resistor's sheet
-resistance by its sigma, one at a time, and adds the VOUT shifts as a root sum of squares. It is
-linear and covers the threshold terms, which are the kit's whole mismatch model for these devices.
-The 30-sample mismatch run of the same circuit (mc bench, whole signoff run of 2026-12-25) gives
-26.3 mV, and 27.9 mV in the later run with the filtered EN input, whose new devices shift the
-fixed-seed draws.
+(`signoff sim signoff/kenrail_core.toml offset --corner tt`, 2026-12-25, schematic, with the
+mirror of item 46). It steps each device's threshold by its kit sigma (slope over the square root
+of W L m) and each resistor's sheet resistance by its sigma, one at a time, and adds the VOUT
+shifts as a root sum of squares. It is linear and covers the threshold terms, which are the kit's
+whole mismatch model for these devices. The last column is the same bench before item 46 (mirror
+tops W = 6, L = 1 on bottoms W = 8, L = 2), whose 30-sample mismatch run on the extraction gave
+10.08 mV; the 30-sample run of the present circuit is in the README (6.58 mV).
 
-| Function | Devices | VOUT sigma (mV) |
-|---|---|---|
-| Buffer sources and sinks | MOS, MIS, MOK, MIK and their cascodes | 23.5 |
-| Stage-1 mirror | M3B, M4B, M3T, M4T | 7.9 |
-| Input pair | M1, M2 | 2.2 |
-| Divider | 20 res_high_po segments | 0.61 |
-| Buffer CGs and gate biases | MO, MI, the gate-bias branches, RI | 0.13 |
-| Bias cell | every device and resistor of kenrail_bias | 0.11 |
-| Tail and stage 2 | MT, M5, M5L, M6 | 0.05 |
-| In all | | 24.9 |
+| Function | Devices | VOUT sigma (mV) | Before item 46 |
+|---|---|---|---|
+| Buffer sources and sinks | MOS, MIS, MOK, MIK, their cascodes, RSO, RSI, RKO, RKI | 5.65 | 5.65 |
+| Stage-1 mirror | M3B, M4B (W = 6, L = 2), M3T, M4T (W = 12, L = 1) | 4.80 | 6.42 |
+| Input pair | M1, M2 | 2.17 | 2.17 |
+| Divider | 20 res_high_po segments | 0.61 | 0.61 |
+| Buffer CGs and gate biases | MO, MI, the gate-bias branches, the local-line replicas, RI | 0.10 | 0.10 |
+| Tail and stage 2 | MT, M5, M5L, M6 | 0.04 | 0.05 |
+| Bias cell | every device and resistor of kenrail_bias | 0.04 | 0.04 |
+| In all | | 7.75 | 8.85 |
 
-Each of the four sources and sinks gives 11.5 to 12.0 mV, each mirror top 5.5 mV. The sources and
-sinks are where the built circuit departs from the plan (table above).
+Each source or sink unit gives 2.2 to 2.6 mV and each degeneration resistor 1.4 to 1.5 mV. In
+the mirror each top now gives 2.1 mV and each bottom 2.7 mV (4.3 and 1.5 mV before item 46). The
+trip devices of the local lines and the hold of N1 are left out, because they are off once the
+lines are in.
 
-## Attempts on rows still missed
+## Attempts on rows once missed
+
+Both rows below are met now (items 41 to 43 and 46); the attempts are kept as the record of what
+did not work.
 
 **vout_sigma and vout_sigma_5ma** (limit 10 mV, 30 fixed-seed samples at tt, 1 mA and 5 mA).
 - First circuit: 41.2, 38.1 and 65.0 mV, and three attempts on its replica network (28.9 to 131 mV,
@@ -244,7 +331,7 @@ sinks are where the built circuit departs from the plan (table above).
   120 uA) does not leave.
   The mirror tops (W = 4, L = 1) are the next term (7.9 mV) and can grow at some cost to the N1M
   pole.
-- Attempt 5, degenerated sources and sinks on local gate lines (not adopted). The sources became
+- Attempt 5, degenerated sources and sinks on local gate lines (kept since, items 42, 43). The sources became
   W = 4, L = 2 units (33) over 6.0 kohm of res_high_po_5p73, the sinks W = 2, L = 4 units (30)
   over 3.4 kohm, both on local lines PBD and NBD. Degenerated replicas fed by NB units set those
   lines, and two level detectors pull them in at a wake, so no port changes. The mirror tops went
@@ -262,9 +349,39 @@ sinks are where the built circuit departs from the plan (table above).
   this change can be adopted. These figures come from `signoff sim` on the schematic, one whole
   `signoff run` on the drawn version, and `signoff sim` of the loop bench on copies of its
   extracted netlists for the damper trials, 2026-12-25.
+- Attempt 6, attempt 5 with the output bank's series resistance (item 41) and the slower PBD
+  pull-down (item 43): 9.51 mV at 1 mA and at 5 mA in the whole signoff run before item 45, and
+  10.08 mV with item 45 (item 46).
+- Attempt 7, the stage-1 mirror's self-cascode (item 46), kept: 6.58 mV at 1 mA and at 5 mA
+  (`signoff sim signoff/kenrail.toml mc --corner tt`, extracted core, 2026-12-25). The trials,
+  each on a copy of the project with kenrail_ea drawn again: the offset bench (VOUT sigma, linear,
+  schematic), the least margin over VDSAT of the outer CG MO at ff_hot and 50 uA (sat bench,
+  schematic; sat_core needs 50 mV), and the largest N1M ratio after the 100 ns load edges at
+  ss_cold (step_fast bench, extracted core; at most 0.5):
+
+  | Tops W/L (um) | Bottoms W/L (um) | RBO (um) | Offset bench (mV) | MO at ff_hot (mV) | N1M ratio, ss_cold |
+  |---|---|---|---|---|---|
+  | 6/1 (before) | 8/2 | 230 | 8.85 | over 51.7 | 0.28 |
+  | 12/2 | 8/2 | 230 | 7.20 | not run | 0.85 |
+  | 8/1.5 | 8/2 | 230 | 7.69 | not run | 0.97 |
+  | 12/1 | 8/2 | 230 | 7.74 | 33.9 | 0.29 |
+  | 9/1.5 | 8/2 | 230 | 7.58 | 47.1 | 0.96 |
+  | 12/1.5 | 8/2 | 230 | 7.42 | 36.8 | 0.93 |
+  | 10/1.25 | 8/2 | 230 | 7.68 | 40.7 | not run |
+  | 7.5/1.25 | 8/2 | 230 | 8.01 | 51.4 | not run |
+  | 12/1 | 8/2 | 219 | not run | 59.7 | 0.94 |
+  | 12/1 | 7/2 | 230 | 7.73 | 42.5 | 0.28 |
+  | 10/1 | 7/2 | 230 | 7.86 | 47.9 | 0.28 |
+  | 12/1 | 8/2.25 | 230 | not run | 40.0 | 0.98 |
+  | 12/1 (kept) | 6/2 | 230 | 7.75 | 54.1 | 0.28 |
+
+  N1M rings after the 100 ns edge at ss_cold in every version, about two cycles near 38 MHz once
+  the mirror, cut off in the dip, comes back. Whether its first dip crosses the final value
+  decides the ratio: 0.28 where it stays above, 0.85 to 0.98 where it crosses. The step_fast
+  figure of the kept version is in the README.
 
 **step_fast_inner_ring and its count** (limits 0.5 and 8 turning points of N1M after each 100 ns
-load edge). Each attempt edits copies of the extracted netlists. The figures are `signoff sim` of
+load edge). Attempts 1 to 11 edit copies of the extracted netlists. The figures are `signoff sim` of
 the step_fast bench, written as VOUT ratio and turning points, then N1M ratio and turning points,
 the worst of both edges. "Co split x/y, R" keeps x % of Co direct and puts y % in series with R
 into SO, with the same area in all.
@@ -283,6 +400,7 @@ into SO, with the same area in all.
 | 9 | Co 1.52 pF, Ci 1.0 pF, tail 4 units, 0.95 pF and 10 kohm on N1M | 0.50/5, 0.77/6 | 0.50/6, 0.73/6 | 0.41/4, 0.76/5 |
 | 10 | as 3, with 0.25 pF on N1M | | 0.57/5, 0.59/6 | 0.72/7, 0.60/8 |
 | 11 | Co split 30/70, 15 kohm | | 0.35/3, 0.56/6 | 0.79/5, 0.62/6 |
+| 12 | the output bank's 52 ohm (item 41), with attempt 5's buffers and item 43 | 0.24/3, 0.28/3 | 0.29/3, 0.32/3 | 0.35/4, 0.37/3 |
 
 Attempt 3 damps the 28 MHz mode at tt and ss_cold and raises the loop bench's margin (49.9 deg
 at ff_hot), but at ff_hot the 100 ns edge rings at 0.81, the 1 us edge leaves N1M ringing at
@@ -293,8 +411,46 @@ ff_hot) and overshoots 105 mV on the wake at ff_hot. Single changes scanned on t
 to 320, a smaller mirror, the damper to NG or VIN, bias decoupling, RI bypassed, 27 and 29
 sinks) gained 4.4 deg at most, often at the cost of the 50 uA margin. The Co split and the
 damper on N1M both remove the linear mode, but then the recovery from the collapse (MO cut
-off, then undershoot) bounces at 12 to 15 MHz and fails the same rows. What is left to try is
-to keep MO and the outer sink in saturation through the edge, or to bound NG's undershoot.
+off, then undershoot) bounces at 12 to 15 MHz and fails the same rows. Attempt 12 is kept: it
+adds the missing phase near the crossing instead of moving the crossing (item 41). Its figures
+are from the whole signoff run named in the README, on the extracted core; attempts 1 to 11
+edited copies of the extracted netlists.
+
+## Stretch rows
+
+Both stretch rows are missed; they gate nothing. Each attempt below edits a copy of the extracted
+deck of its bench at ss_cold (the worst corner of both rows) and runs ngspice on it with the
+project's own post-processing, 2026-12-25, on the circuit of item 46.
+
+**psrr** (at least 30 dB at 100 kHz and 5 mA; 22.4 dB at ss_cold). At 100 kHz NG follows VIN
+within 0.3 dB and VIN - NG is 28 dB below VIN: the rejection is what the loop's gain leaves,
+|VOUT/VIN| about omega Ci / (beta gm1), as the architecture's budget says. It falls 20 dB a decade
+from 42.3 dB at 10 kHz.
+- Ci at 0.9 pF (the plan's value, from 1.35 pF): 25.4 dB. The loop bench's margin at ff_hot and
+  50 uA rises to 53.7 deg, but the 100 ns load edge at ss_cold rings (VOUT ratio 2.0, N1M ratio
+  0.93 and 8 turning points), the mode of items 25 and 32.
+- Stage-1 tail at 8 uA (three more PB units, gm1 about 1.6 times): 25.4 dB. The margin at ff_hot
+  and 50 uA falls to 37.0 deg (row pm, at least 45), and the ground current grows by 3 uA
+  (118.6 of 120 uA before).
+- A capacitor from VIN to NG (cap_mim_m3_1 of 15, 31 and 60 um a side): 22.4 dB each, because
+  NG already follows VIN.
+- Ci at 0.9 pF with the tail at 8 uA: 28.4 dB, still under 30, with both costs above.
+  30 dB at ss_cold needs Ci/gm1 about 2.5 times lower. A larger gm1 needs Co as much larger to
+  hold the unity-gain frequency at ff_hot, which the ccomp row (at most 5 pF, 4.69 pF now) does
+  not leave, and a smaller Ci brings back the 38 MHz mode. Out of reach with this compensation;
+  best figure 22.3 dB at ss_cold in the whole signoff run named in the README.
+
+**wake_fast** (at most 1.5 us; 2.66 us at ss_cold). The architecture's wake budget at ss_cold is
+about 1.8 us (bias 0.4 us, NG slew 0.3 us, VOUT ramp at I_tail/Co 0.8 us, settling 0.3 us), and
+item 45's hold of N1 adds the time PBD takes to come in.
+- Without the N1 hold (MKN1's gate on VSS): 1.98 us for the first wake and 1.86 us for the
+  re-wake, with item 45's 190 mV overshoot at the crossing corner ss_cold_lo.
+- Stage-1 tail at 8 uA: 1.94 us, with the pm cost above.
+- Both: 1.24 us and 1.18 us, with both costs.
+  The VOUT ramp is set by the stage-1 tail, which the margin at ff_hot pins. Out of reach with a
+  fixed tail; a tail raised only while the regulator wakes (the dynamic biasing that the
+  specification names as later work) is the way to it. Best figure 2.66 us at ss_cold in the
+  whole signoff run named in the README.
 
 ## First circuit
 
