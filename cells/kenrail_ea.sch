@@ -11,7 +11,7 @@ T {tail 5 uA: 5 PB units} 80 -155 0 0 0.15 0.15 {}
 T {pair, FBG side: 150 um2, gm/Id 11.5 at 2.5 uA, gm1 29 uS; body on TL for headroom at ss_cold} 500 -155 0 0 0.15 0.15 {}
 T {pair, VREF side, as M1} 920 -155 0 0 0.15 0.15 {}
 T {mirror bottom, 12 um2; W/L 3 holds N1M up, so MO keeps 50 mV at ff_hot under the W/L 12 tops} 1340 -155 0 0 0.15 0.15 {}
-T {self-cascode top, 12 um2, W/L 12: 6 mV of VOUT sigma at W=6 L=1; L 1.5 and 2 rang at 100 ns edges} 1760 -155 0 0 0.15 0.15 {}
+T {self-cascode top, 12 um2, W/L 12: 4.3 mV of VOUT sigma each at W=6 L=1; L 1.5 and 2 rang at 100 ns edges} 1760 -155 0 0 0.15 0.15 {}
 T {mirror bottom, output side, matches M3B} 2180 -155 0 0 0.15 0.15 {}
 T {self-cascode top, output side} 80 45 0 0 0.15 0.15 {}
 T {stage 2, 32 uA (16 uA: wake limit cycle); W 8 (16: drawn core rang at 37 MHz)} 500 45 0 0 0.15 0.15 {}

@@ -86,8 +86,10 @@ configuration, 2026-12-25), unless the line names another run.
        at most 2e-7 mV at all four loads, VOUT ring ratio at most 0.26 after 1 us edges and 0.35
        after 100 ns edges, N1M ring ratio at most 0.37 after 100 ns edges with 3 turning points
        (ff_hot). The margin of the loop through Co was read by Tian's injection at M5's gate on a
-       copy of the schematic netlists, 2026-12-25: 31.3 deg at ss_cold, 32.5 deg at tt, 37.5 deg
-       at ff_hot, at 5 mA (9.8, 11.6 and 22 deg on the extraction without the resistance).
+       copy of the schematic netlists of the circuit of design notes item 42 (before the hold of
+       N1 and the mirror of items 45 and 46), 2026-12-25: 31.3 deg at ss_cold, 32.5 deg at tt,
+       37.5 deg at ff_hot, at 5 mA (9.8, 11.6 and 22 deg on the extraction without the
+       resistance). It was not read again on the present circuit; the step_fast rows above are.
    * - S2
      - A phase margin at the FBD/FBG break cannot see an unstable local loop.
      - hides faults

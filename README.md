@@ -138,7 +138,7 @@ Nothing is open: signoff/pending is empty. Rows met with little margin: ground c
 against 120 uA, the saturation margin 51.7 mV against 50 mV, gm_o/gm_i 5.04 against 5, the phase
 margin 48.0 deg against 45 (50 deg was hoped for), the wake 2.66 us at ss_cold against 3 us (the
 hold of N1 at each wake, design notes, item 45) and the model's wake error 13.3 % at tt against
-15 % (the model has no hold of N1). VOUT sigma is 6.58 mV against 10 mV (design notes, item 46
+15 % (the model leaves out the sinks' excess after the hold, design notes, item 47). VOUT sigma is 6.58 mV against 10 mV (design notes, item 46
 and Offset by function). The two stretch rows are missed, each after the attempts that the
 design notes list under Stretch rows. The loop through Co owes its margin at 5 mA to the output
 bank's 52 ohm (design notes, item 41): capacitance added directly on VOUT lowers both margins
