@@ -51,11 +51,15 @@ it has no logic bench and no digital flow.
 
 ## Enable
 
+Hold EN low until VIN is within its range. If EN is high while VIN ramps up, VOUT can rise
+towards VIN and can take longer to regulate than after a wake from EN.
+
 EN goes through an RC filter and a Schmitt input on VIN. A falling EN empties the filter's
 capacitor within 1 ns, so power-down starts at once, and the capacitor then recharges through
-235 kohm once EN is high again. Every EN low pulse of 1 ns or more therefore powers kenrail down
-for at least 60 ns, and the wake starts 60 to 70 ns after EN rises. You need not hold EN low for
-any minimum time. Pulses down to 0.5 ns (with 1 ns edges) were simulated at tt, ss_cold and ff_hot
+235 kohm once EN is high again, so the wake starts 60 to 70 ns after EN rises. Every EN low pulse
+of 2 ns or more powers kenrail down for at least 60 ns. At ss_cold a low pulse of about 1 ns can
+be ignored, or can power kenrail down for less than 60 ns. You need not hold EN low for any
+minimum time. Pulses down to 0.5 ns (with 1 ns edges) were simulated at tt, ss_cold and ff_hot
 on the extracted core (`signoff sim` on a copy of the netlists, 2026-12-25, before items 45 and
 46 of the design notes, which left kenrail_pd and kenrail_bias unchanged), and none left kenrail
 half powered down. After each power-down the bias start-up fires again, whatever the pulse's
@@ -75,9 +79,11 @@ extracted core). Stop the bank's load after EN falls, or allow for the jump.
 Figures from the whole `signoff run signoff/kenrail.toml` of 2026-12-25 with the Verilog-A model
 (the day's last run, `make test` on this circuit), with the drawn core extracted (capacitance) and
 kenrail_pd, kenrail_pass and kenrail_cout from their schematics, at tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C) and ff_hot (1.98 V, 85 C). signoff's own table says "on the schematic" for these
-rows, and the View column gives what was simulated. Worst is the worst corner and load. Stretch
-rows gate nothing. The first fourteen rows are the specification's, the rest the project's own.
+(1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The load in the wake, load-step and EN pulse
+testbenches is a bank model, a 1:10 nfet_01v8 mirror whose reference current carries the edges.
+signoff's own table says "on the schematic" for these rows, and the View column gives what was
+simulated. Worst is the worst corner and load. Stretch rows gate nothing. The first fourteen rows
+are the specification's, the rest the project's own.
 Every configuration of that run ended SIGNOFF PASS: every row is met but the two stretch rows,
 and signoff/pending is empty. Its fault check passed: under the planted pass-device slip
 frames_dev was 172.7 mV at tt, 1023 mV at ss_cold and 84.3 mV at ff_hot (limit 200 mV). The

@@ -38,6 +38,9 @@ ff_hot.
 
 ## Using kenrail
 
+Hold EN low until VIN is within its range. If EN is high while VIN ramps up, VOUT can rise
+towards VIN and can take longer to regulate than after a wake from EN.
+
 Raise EN at the start of a frame and switch the bank on with it. The bias starts from zero, the
 core releases its parked lines and pulls in the buffers' local gate lines, and the first stage
 starts once the sources run. The bank holds VOUT at 0 V until the pass device turns on; VOUT then
@@ -46,10 +49,11 @@ it settles (wake testbench, 1 mA, whole signoff run named under Results). Lower 
 the frame. The pass gate is clamped to VIN about 20 ns later, and the supply current drops to a
 few nA.
 
-EN passes an RC filter and a Schmitt input. Every low pulse of 1 ns or more powers kenrail down
-for at least 60 ns, and the bias start-up fires again after it, so you need not hold EN low for
-any minimum time. VOUT is back within 12 mV at most 3 us after each pulse of the EN pulse
-testbench (2 ns to 10 us, 1 mA).
+EN passes an RC filter and a Schmitt input. Every EN low pulse of 2 ns or more powers kenrail
+down for at least 60 ns. At ss_cold a low pulse of about 1 ns can be ignored, or can power kenrail
+down for less than 60 ns. The bias start-up fires again after every power-down, so you need not
+hold EN low for any minimum time. VOUT is back within 12 mV at most 3 us after each pulse of the
+EN pulse testbench (2 ns to 10 us, 1 mA).
 
 The pass device conducts until the clamp acts. If the bank stops drawing at the moment EN falls,
 VOUT jumps by up to 0.38 V for a few ns, while the bank's current stops in the output bank's
@@ -89,8 +93,9 @@ that worst case lies and the source of the figure. "extracted core" means the wh
 with kenrail_ea, kenrail_cbuf and kenrail_bias simulated from their drawn layout (capacitance
 extracted) and kenrail_pd, kenrail_pass and kenrail_cout from their schematics. "schematic" means
 the core configuration, which reads the core's own devices from the schematics. "model" means the
-Verilog-A model, whose parameters the block testbenches measure at the same corner. Stretch rows
-gate nothing.
+Verilog-A model, whose parameters the block testbenches measure at the same corner. The load in
+the wake, load-step and EN pulse testbenches is a bank model, a 1:10 nfet_01v8 mirror whose
+reference current carries the edges. Stretch rows gate nothing.
 
 <!-- results table: written by doc/results.py (make datasheet); do not edit by hand -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
